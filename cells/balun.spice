@@ -18,18 +18,25 @@ xmrep VB IBAL VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.35 nf=1 ad=3.13 as=3.13
 xrvb VB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.8 $ 3 kohm
 xmvb VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds VB at VSS when off
 
+* RF_IN termination
+* The driven gate sees the pair as a source follower into the tail capacitance, which
+* reads as negative resistance at RF_IN from about 1 to 7 GHz. This shunt keeps the real
+* part of the port positive at every corner. Gain is taken against the pin voltage, so
+* the shunt costs none of it.
+xrterm RF_IN VSS sky130_fd_pr__res_generic_po w=4 l=16.4 $ 200 ohm, 5 mS against at most 1.3 mS of negative conductance
+
 * gate coupling and bias
-* 5 pF keeps the divider against the pair's gate near 0.89 and the bias RC near 12 ns.
-xcin RF_IN GATEP sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
-xrgp GATEP VB VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ 2 kohm, far above 50 ohm
+* 10 pF keeps the divider against the pair's gate near 0.92 and the bias RC near 21 ns.
+xcin RF_IN GATEP sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF
+xrgp GATEP VB VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ 2 kohm, far above the gate's reactance
 xrgn GATEN VB VSS sky130_fd_pr__res_high_po w=1.41 l=7.46 $ matches the RF side
-xcac GATEN VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF AC ground, 13 ohm at 2.45 GHz
+xcac GATEN VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF AC ground, 6.5 ohm at 2.45 GHz
 
 * input pair
 * The pair sits in its own n-well tied to TAIL to avoid body effect at ss_cold.
-xm1 OUTN GATEP TAIL TAIL sky130_fd_pr__pfet_01v8 w=960 l=0.15 nf=96 ad=278.4 as=278.4 pd=1975.7 ps=1975.7 $ gm 47 mS at 5 mA, tt
-xm2 OUTP GATEN TAIL TAIL sky130_fd_pr__pfet_01v8 w=960 l=0.15 nf=96 ad=278.4 as=278.4 pd=1975.7 ps=1975.7 $ matches xm1
-cwell TAIL VSS 300f $ estimated n-well and wire load
+xm1 OUTN GATEP TAIL TAIL sky130_fd_pr__pfet_01v8 w=1280 l=0.15 nf=128 ad=371.2 as=371.2 pd=2634.2 ps=2634.2 $ gm 54 mS at 4.9 mA, tt, wide for gm/ID near 11
+xm2 OUTP GATEN TAIL TAIL sky130_fd_pr__pfet_01v8 w=1280 l=0.15 nf=128 ad=371.2 as=371.2 pd=2634.2 ps=2634.2 $ matches xm1
+cwell TAIL VSS 400f $ estimated n-well and wire load, scaled with the 1280 um pair
 
 * loads
 xrlp OUTP VSS sky130_fd_pr__res_generic_po w=20 l=33.1 $ 80 ohm, 0.4 V at 5 mA

@@ -5,13 +5,13 @@
 * reference input
 xiref_n IREF ENA ref_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series switch, opens the IREF path in power-down
 xiref_p IREF ENB ref_n VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the switch on at ss_cold where the nfet alone runs out of VGS
-xref_n ref_n ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA diode
+xref_n ref_n ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 50 uA diode, long because every current of the macro copies it
 
 * balun reference sink
-xbal IBAL ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ 4 to 1, 200 uA slews the balun's 1.2 mm tail gate line within 15 ns
+xbal IBAL ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 4 to 1, 200 uA slews the balun's 1.2 mm tail gate line within 15 ns
 
 * PMOS reference, self-biased cascode
-xpleg pcas ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 1 with the diode
+xpleg pcas ref_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 1 to 1 with the diode, matched for the DAC's full scale
 xpbias pgate pcas VSS sky130_fd_pr__res_high_po w=1 l=16
 xpref_s xpref_m pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
 xpref_c pgate pcas xpref_m VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.6 nf=5 ad=8.7 as=8.7 pd=62.9 ps=62.9
@@ -84,12 +84,15 @@ xbuf_s xbuf_m pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.6 nf=20 ad=34.
 xbuf_c IBUF pcas xbuf_m VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.6 nf=20 ad=34.8 as=34.8 pd=251.6 ps=251.6
 
 * VGA common mode
-* Replica of the input pair at its axis-state density on a poly drop, so VCM follows the
-* pair's VGS over corners. The drop is set so both tail devices stay saturated.
-xvcm_s xvcm_m pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 nf=40 ad=69.6 as=69.6 pd=503.2 ps=503.2 $ 40 units, 400 uA recharges the four 1.9 pF coupling caps within 20 ns
-xvcm_c VCM pcas xvcm_m VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=0.6 nf=40 ad=69.6 as=69.6 pd=503.2 ps=503.2
-xvcm_rep VCM VCM vcm_r VSS sky130_fd_pr__nfet_01v8 w=25.6 l=0.15 nf=16 ad=7.42 as=7.42 pd=60.48 ps=60.48 $ pair density at 400 uA
-xvcm_res vcm_r VSS VSS sky130_fd_pr__res_high_po w=8 l=28.5 $ raised so the tail node keeps both tail devices saturated
+* Replica of the input pair at its axis-state density on a resistive drop, so VCM follows the
+* pair's VGS over corners. Two fifths of the drop is n-diffusion, whose process spread is
+* smaller than high poly's. VCM then sits higher at ff, where the tail cascodes need it, and
+* no higher at ss, where the input pairs need their VDS.
+xvcm_s xvcm_m pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=0.6 nf=60 ad=104.4 as=104.4 pd=754.8 ps=754.8 $ 60 units, 600 uA recharges the four 2.9 pF coupling caps within 20 ns
+xvcm_c VCM pcas xvcm_m VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=0.6 nf=60 ad=104.4 as=104.4 pd=754.8 ps=754.8
+xvcm_rep VCM VCM vcm_r VSS sky130_fd_pr__nfet_01v8 w=38.4 l=0.15 nf=24 ad=11.14 as=11.14 pd=90.72 ps=90.72 $ pair density at 600 uA
+xvcm_res vcm_r vcm_d VSS sky130_fd_pr__res_high_po w=12 l=16.9 $ 490 ohm
+xvcm_diff vcm_d VSS VSS sky130_fd_pr__res_generic_nd w=6 l=16 $ 310 ohm
 
 * control inverters
 xinv_st0p st0_b ST0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

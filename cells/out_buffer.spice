@@ -4,16 +4,16 @@
 
 * Followers
 * Body tied to source, so layout must place each follower in its own p-well over deep n-well.
-XMFP VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 nf=60
-+ ad=43.5 as=44.95 pd=317.4 ps=327.98 ; low VT and wide, gm near 28 mS at ss_hot with room left for the sink
-XMFN VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=300 l=0.35 nf=60
+XMFP VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
++ ad=43.5 as=44.95 pd=317.4 ps=327.98 ; low VT, wide and short, gm near 36 mS at tt with room left for the sink
+XMFN VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98 ; matches XMFP
 
 * Sinks, 12.5 x the reference
-XMSCP OUTP IBUF SP VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=50
-+ ad=7.25 as=7.54 pd=64.5 ps=67.08 ; cascode kept narrow for small drain load on OUTP
-XMSCN OUTN IBUF SN VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=50
-+ ad=7.25 as=7.54 pd=64.5 ps=67.08 ; matches XMSCP
+XMSCP OUTP IBUF SP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50
++ ad=14.5 as=15.08 pd=114.5 ps=119.08 ; wide for a low VDSAT, because the VGA load drop comes out of this margin
+XMSCN OUTN IBUF SN VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50
++ ad=14.5 as=15.08 pd=114.5 ps=119.08 ; matches XMSCP
 XMSP SP NG VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.35 nf=200
 + ad=58.0 as=58.58 pd=458.0 ps=462.58 ; wide for low VDSAT at 2.5 mA, 2 um fingers as the reference
 XMSN SN NG VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.35 nf=200
@@ -22,9 +22,9 @@ XMSN SN NG VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.35 nf=200
 * Reference, 200 uA from IBUF
 * The resistor lifts the cascode gate (IBUF) above the diode gate NG by IBUF x R, so
 * the bottom devices sit near VDSAT plus margin instead of a full VGS.
-XRB IBUF NG VSS sky130_fd_pr__res_high_po w=0.69 l=5.5 ; about 2.75 kohm at 200 uA, sets the bottom VDS near 0.28 V
-XMRC NG IBUF RX VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-+ ad=1.16 as=1.16 pd=10.32 ps=10.32 ; same current density as the sink cascodes
+XRB IBUF NG VSS sky130_fd_pr__res_high_po w=0.69 l=3.45 ; about 2.2 kohm at tt, sets the bottom VDS near 0.28 V
+XMRC NG IBUF RX VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
++ ad=2.32 as=2.32 pd=18.32 ps=18.32 ; same current density as the sink cascodes
 XMR RX NG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.35 nf=16
 + ad=4.64 as=4.93 pd=36.64 ps=38.96 ; 1:12.5 mirror to the sinks
 

@@ -27,12 +27,15 @@ Blocks
 block             file                        what it is
 ================  ==========================  ===========================================================
 balun             cells/balun.spice           PMOS pair on a 10 mA tail, RF_IN AC-coupled onto one gate,
-                                              the other gate AC-grounded, 80 ohm poly loads to VSS
-qaf               cells/qaf.spice             differential QAF, 2R trimmed by QT[3:0] from +46% to -29%,
+                                              the other gate AC-grounded, 80 ohm poly loads to VSS,
+                                              200 ohm poly shunt at RF_IN
+qaf               cells/qaf.spice             differential QAF, 2R trimmed by QT[3:0] from +38% to -33%,
                                               coils as L with series R for Q = 8 at 2.45 GHz,
                                               DC-coupled to the balun
-gilbert_core      cells/gilbert_core.spice    I and Q Gilbert cells, quads driven rail to rail, 1:32
-                                              self-biased cascode tail mirrors, constant quad bleed
+gilbert_core      cells/gilbert_core.spice    I and Q Gilbert cells, low-VT quads driven rail to rail,
+                                              1:32 self-biased cascode tail mirrors, cross bleed from
+                                              the other path's tail line; drawn in
+                                              layout/gilbert_core.tcl
 vga               cells/vga.spice             gilbert_core, the shared poly load, MIM coupling from the
                                               QAF and poly bias resistors from VCM
 bias_dac          cells/bias_dac.spice        IREF switch and diode, 16 PMOS cascode units of 10 uA in
@@ -41,6 +44,7 @@ out_buffer        cells/out_buffer.spice      low-VT NMOS followers with body at
                                               sinks
 phase_decoder     rtl/phase_decoder.sv        combinational decode, synthesised to sky130_fd_sc_hd
 frovec_core       cells/frovec_core.spice     the blocks above and the decoder, with wire loads
+                                              between blocks
 ctrl_regs         rtl/ctrl_regs.sv            not built yet
 frovec            cells/frovec.spice          not built yet
 ================  ==========================  ===========================================================
@@ -49,22 +53,56 @@ Changes against the first plan
 ------------------------------
 
 The balun is a PMOS pair with its loads to VSS instead of an NMOS pair. The QAF is DC-coupled
-to it, so every QAF node sits at 0.36 to 0.44 V over corners and the QTRIM switches are NMOS
-with at least 1.25 V of gate drive at ss_cold and 1.71 V. With the QAF near 1.3 V, as the
+to it, so every QAF node sits at 0.37 to 0.47 V at the sign-off corners (balun_qaf bench,
+schematic) and at most about 0.5 V at the crossings, and the QTRIM switches are NMOS with at
+least 1.2 V of gate drive at ss_cold and 1.71 V. With the QAF near 1.3 V, as the
 first plan allowed, an NMOS switch has almost no drive there and a PMOS one must be over
 1 mm wide. The VGA gates are therefore always AC-coupled and biased from VCM.
 
-QTRIM scales the QAF's 2R from +46% to -29% of its 53 ohm nominal, wider than the first
-plan's +30% to -25%, because high poly and MIM at 85 C need more than the top code of the
-narrower range gave. The tail mirrors' cascode devices are twice as wide as the bottom ones,
-so the bottom devices keep their VDS at the weak path's 40 uA.
+QTRIM is wider than the first plan's +30% to -25% of 2R, because high poly and MIM need more
+than the top code of the narrower range gave. The tail mirrors' cascode units are low-VT, so
+the bottom devices keep their VDS at the weak path's 30 uA (TRIM at its end) with a bias
+resistor of only two squares, which in turn leaves the cascodes their VDS at 160 uA.
 
 A pair driven on one gate puts only gm/2 of signal current into each side, so the balun and
 QAF give about -5 dB from RF_IN to the VGA gates instead of the -1.5 dB of the first budget.
 
-Each quad source carries a constant bleed of 160 uA, and each pair drain has a MIM capacitor
-to the opposite gate that is larger than Cgd. Without them the path phase moved by 16.5 deg
-between 2 and 16 units of tail current.
+Each quad source carries a bleed, and each pair drain has a MIM capacitor to the opposite gate
+that is larger than Cgd. Without them the path phase moved by 16.5 deg between 2 and 16 units
+of tail current.
+
+The balun's driven gate works as a source follower into the tail capacitance, which reads
+as a negative resistance at RF_IN from about 1 to 7 GHz (-7.4 ohm at 2.45 GHz in the first
+cut). A 200 ohm poly shunt from RF_IN to VSS keeps the real part of the port positive at every
+corner. Gain is taken against the RF_IN pin voltage, so the shunt costs none of it. The balun's
+coupling and AC-ground caps are 10 pF and its pair 1280 um, and the VGA coupling caps are
+2.9 pF, which together gain about 1.7 dB over the first cut at ff, 1.71 V, 85 C.
+
+The quad bleed comes from the other path. Each quad source sinks 2.5 times the other path's
+DAC current through units on the other path's tail gate line, so a path's quad keeps its gm
+when its own share is small, the strong path at 16 units carries no bleed, and the bleed summed
+over both paths is the same in every state. The quads are 48 um low-VT devices, so the pair
+under them keeps its VDS at ss_hot. Their own margin is about VT - I R of the load, least with
+fast devices and high poly, and that sets the VGA load at 2.5 um length.
+
+A path with no tail current (Q in states 0 and 8, I in states 4 and 12) takes the polarity of
+the other path. Its pair's Cgd and the neutralising caps couple a little of its gate signal
+into its drains, and with this rule state k + 8 is the exact negative of state k, so the
+coupled part can't leave an error that the trims don't see.
+
+QTRIM scales 2R from +38% to -33% of its 53 ohm nominal, so the production trim at 1.8 V and
+25 C picks about 3 with low poly and MIM, 7 with nominal and 11 or 12 with high, and at least
+three codes stay free on each side at every corner and crossing.
+
+VCM comes from a replica of the input pair at 600 uA on a drop that is two fifths
+n-diffusion. The window VCM must hit is narrow at ss, 85 C, 1.71 V, where the pairs need their
+VDS, and at the low-current ends of the tail mirrors, where the self-biased cascode needs its
+drop. The headroom bench therefore walks all 16 states at TRIM -8, 0 and +7 (the weak path at
+30 to 40 uA) at every corner and at ff, 1.71 V.
+
+gilbert_core is drawn (layout/gilbert_core.tcl) and every macro bench simulates its
+extraction, capacitance only, with parallel fingers merged. The other blocks stay schematics
+with estimated wire loads.
 
 All benches, transient ones included, run the decoder as synthesised kit cells on VDD. In
 ngspice 45 the d_cosim view of the RTL loses output events, so it can't stand in the decoder
@@ -75,7 +113,7 @@ pairs the weak to strong gain ratio at typical is 0.31 for 3 units and 0.42 for 
 tan(22.5 deg) = 0.41.
 
 The VGA input pairs are 160 um wide, twice the first cut, because at a fixed load drop the
-VGA gain is gm/ID times that drop. VCM is driven with 400 uA and reaches the gates through
+VGA gain is gm/ID times that drop. VCM is driven with 600 uA and reaches the gates through
 2 kohm, and IBAL and IBUF are 200 uA. With 50 uA each, VCM took over 200 ns to recharge the
 coupling caps after power-down.
 
@@ -104,7 +142,7 @@ signal      meaning
 ==========  ==============================================================================
 ST[4:0]     steer the unit groups of 8, 4, 2, 1 and 1 units, 1 to the Q tail, 0 to the I tail
 SI, SIB     I quad polarity, SI = 1 puts the output in phase with the I gate voltage
-SQ, SQB     Q quad polarity
+SQ, SQB     Q quad polarity; a path with no tail current takes the other path's polarity
 TM[3:0]     trim magnitude |t| in steps of 1.25 uA, zero in states 0, 4, 8 and 12
 TDIR        1 moves the trim current from the Q mirror input to the I mirror input (t > 0)
 QT[3:0]     QTRIM passed through
@@ -113,8 +151,8 @@ ENA, ENB    enable and its complement
 
 The phase table is that of the first plan, with n_Q units of 16 on the Q tail:
 0, a, 8, 16-a, 16, 16-a, 8, a, 0, a, 8, 16-a, 16, 16-a, 8, a for k = 0 to 15, SI negative
-for k = 5 to 11, SQ negative for k = 9 to 15, and a path with no current on positive
-polarity.
+for k = 5 to 12, and SQ negative for k = 8 to 15. The idle path follows the other path's
+polarity (Q in states 0 and 8, I in states 4 and 12).
 
 Bias distribution
 -----------------
@@ -122,10 +160,20 @@ Bias distribution
 bias_dac takes IREF through a series switch into its NMOS diode and distributes currents, not
 voltages. It sinks 200 uA from the balun's PMOS diode (IBAL), sources 200 uA into the buffer's
 NMOS diode (IBUF), sources IDAC_I + IDAC_Q = 160 uA into the tail mirror inputs, and makes
-VCM from a replica of the VGA input pair at 400 uA. The trim adds |t| x 1.25 uA to one mirror input
+VCM from a replica of the VGA input pair at 600 uA. The trim adds |t| x 1.25 uA to one mirror input
 and an NMOS sink takes the same current from the other. ENA low opens the IREF switch, pulls
 every PMOS gate line to VDD and every NMOS gate line to VSS, and pulls VCM and the balun's
 gate bias to VSS.
+
+The drawn core
+--------------
+
+gilbert_core is drawn and its extracted netlist replaces the schematic in every macro bench, so
+phase_error, gain_spread and gain_avg are held to that result at every corner and sample. The
+extraction used in simulation is capacitance only with parallel fingers merged (make pex), and
+sign-off accepts it as the cell's extracted netlist because it matches the schematic and keeps
+all of Magic's capacitance. signoff/gilbert_core.toml holds the drawn core on its own: DRC in
+Magic and KLayout, LVS, and its path phase spread on the extraction.
 
 Rules for parts not built yet
 -----------------------------
@@ -133,9 +181,6 @@ Rules for parts not built yet
 * ctrl_regs holds PHASE, TRIM and QTRIM. EN passes around it as a direct pin to frovec_core,
   forced low by RST_N, so the wake-up time is measured from the EN pin and no clock edge adds
   to it.
-* Once gilbert_core is drawn, its extracted netlist replaces the schematic in every macro
-  bench, and phase_error, gain_spread and gain_avg are held to that result at every corner
-  and sample.
 * The power-down bench counts ctrl_regs as synthesised kit cells on VDD, reset into
   power-down, once it exists.
 * The whole-circuit bench of frovec writes a pattern into ctrl_regs and reads it back at
@@ -147,14 +192,22 @@ Budgets
 ======================  =====================  =============================================
 item                    budget                 note
 ======================  =====================  =============================================
-active power, typical   40 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and 0.64 mA of bleed,
-                                               buffer 5 mA, bias legs about 1.3 mA
+active power, typical   42 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and the cross bleed,
+                                               buffer 5 mA, bias legs about 1.5 mA
 power-down current      1 uA (spec 5 uA)       IREF path open, decoder cells' leakage
-average gain            +0.5 dB at typical     balun and QAF -5 dB, VGA about +8 dB on an
-                        (spec -2 dB)           axis state, law loss, buffer -1.3 dB
+average gain            at least -1.0 dB on    balun and QAF about -4.5 dB, VGA about
+                        the schematic and      +10 dB on an axis state, law loss, buffer
+                        -1.5 dB on the         -1.2 dB. Extraction of the core takes about
+                        extracted core, every  0.9 dB, capacitance only; the series
+                        corner and ff 1.71 V   resistance of its wiring is not extracted
+                        (spec -2 dB)
 gain spread             1.0 dB (spec 2.0 dB)
 RMS phase error         5 deg (spec 8 deg)     QAF after QTRIM, drift, DAC steps, path phase
 wake-up                 100 ns (spec 150 ns)   slewing gate lines in series
+CI time, 8 cores        30 minutes             the 45 trim runs (about 130 s each), function,
+                                               wake-up and iip3 (up to about 8 minutes each
+                                               at ss_hot) set it; longer sweeps are make
+                                               targets with committed records
 ======================  =====================  =============================================
 
 Benches
@@ -167,11 +220,16 @@ function        transient, 16 states of 50 ns at 2.45 GHz, decoder      function
                 as kit cells                                            function, active_power
 trim            one ngspice session: untrimmed sweep, QTRIM and TRIM    phase_error,
                 search at 1.8 V and 25 C, sweep at the corner           phase_error_pretrim,
-                                                                        gain_spread, gain_avg
+                                                                        gain_spread, gain_avg,
+                                                                        gain_avg_ff_1v71
 wakeup          transient, EN rising in state 0 and in state 3 at       wakeup
                 TRIM -8
 pd              transient, EN low, IREF from VDD                        pd_current
 iip3            transient, two tones 10 MHz apart                       iip3
-headroom        operating point in every state                          own row
-block benches   qaf_qtrim, balun_qaf, gilbert_phase, out_buffer         own rows
+headroom        operating point in every state, devices found by their  own rows headroom
+                nets so the extracted core is judged too                and headroom_ff_1v71
+ports           AC of the RF_IN and output impedances, 0.1 to 10 GHz    rf_in_passive,
+                                                                        output_passive
+block benches   qaf_qtrim, balun_qaf, gilbert_phase, out_buffer, each   own rows
+                with its real neighbours from cells/
 ==============  ======================================================  =====================

@@ -237,3 +237,230 @@ Findings while building
      - medium
      - Cascodes twice as wide, a longer bias resistor and a higher VCM. 54 mV at ss_hot.
      - headroom bench, row headroom
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification on the schematic. Each finding
+below has its failing case as found, and the figures after the fix are from the schematic in
+the runs named, unless the extracted core is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - gain_avg was -2.70 dB at ff_hot and -3.45 dB at ff, 1.71 V, 85 C (trim bench), where
+       headroom read 43 mV. Rows apply from 1.71 to 1.89 V.
+     - high
+     - Balun coupling and AC-ground caps 10 pF and pair 1280 um, VGA coupling caps 2.9 pF,
+       buffer cascodes and followers resized, VCM replica partly n-diffusion, and the core's
+       cross bleed, which raised the axis gain by 0.9 to 1.7 dB (doc/notes/integration.rst,
+       attempt 4). The VGA load then came back from 3.2 to 2.5 um for the low-VT quads (C10).
+       gain_avg is -0.54 dB at ff, 1.71 V and +0.12 dB at ff_hot (trim bench, schematic).
+     - rows gain_avg and gain_avg_ff_1v71 on the extracted core, headroom_ff_1v71
+   * - C2
+     - Mismatch sample 2 lost 1.0 to 1.3 dB of average gain at every corner.
+     - medium
+     - Two small devices set currents that the whole macro scales from. The DAC's IREF diode
+       and its 1:1 copy were 4/0.5 um (7% low in that sample) and are now 8/1 um. The tail
+       mirror's single 12 um reference unit gave 8% less and is unchanged. Over ten samples no
+       sample fell more than 0.56 dB below nominal.
+     - trim bench samples in CI, make corners record
+   * - C3
+     - QTRIM sat on code 15 at ss_cold and ss_hot in every sample and on 5 at ff_hot.
+     - high
+     - The range is +38% to -33% of 2R, and the production trim picks 3 with low poly and MIM,
+       7 with nominal and 11 or 12 with high, with at least three codes free on the nearer
+       side at every corner and crossing (qaf_qtrim bench). The block bench's 7 and 10 came from
+       nominal passives at ss, a search at the corner's temperature, and the off-path leak.
+     - row qtrim_margin, make crossed record
+   * - C4
+     - The path with no tail current added 5.5% (I) and 6.4% (Q) of the on path at a fixed
+       sign, up to 3 deg of error that no trim removes.
+     - high
+     - The idle path takes the other path's polarity, so state k + 8 is the exact negative of
+       state k (make typ: state 8 at 180.0 deg). Driving both halves of the idle quad on was
+       tried and lost 0.5 dB in the axis states with the larger bleed.
+     - tests/test_decoder.py (k + 8 flips both quads), function and trim benches
+   * - C5
+     - RF_IN had a negative input resistance from 1.1 to 7 GHz, -7.4 ohm at 2.45 GHz.
+     - high
+     - The driven balun gate is a source follower into the tail capacitance. A 200 ohm poly
+       shunt at RF_IN keeps the least real part at 4.0 to 4.8 ohm from 0.1 to 10 GHz at every
+       corner and crossing, and S11 is -2.8 dB at tt. The output stays passive (47.7 ohm least).
+     - ports bench, rows rf_in_passive and output_passive
+   * - C6
+     - Gain at 83 MHz was +13.5 dB against +1.6 dB at 2.45 GHz.
+     - low
+     - Below resonance the QAF's 2.66 pF caps block both chains, so the balun's loads alone set
+       its gain. No cheap fix, explained in the balun and QAF note, and plotted from 10 MHz to
+       10 GHz with S11.
+     - doc/plots/ports_wideband.png (tools/plot_ports.py)
+   * - C7
+     - Block benches loaded their blocks with stale hand copies of the next stage.
+     - medium
+     - balun_qaf, qaf_qtrim, gilbert_phase and out_buffer now instantiate the real blocks from
+       cells/ and run the whole chain where it matters. Their rows were run again.
+     - the four block benches
+   * - C8
+     - The headroom bench named schematic devices, which an extraction renumbers.
+     - medium
+     - Devices are found by their gate and channel nets in the netlist the bench is handed, so
+       the extracted core is judged. A role with no device stops the bench.
+     - headroom bench, tests/test_devices.py
+   * - C9
+     - The wake-up bench took its settled reference from its own transient, where a slow tail
+       could hide.
+     - low
+     - The transient drifts by 0.014 deg and 0.004 dB between 200 and 395 ns after EN (tt), and
+       stays 0.7 deg and 0.03 dB from AC because of the 20 ps step (0.1 deg with 5 ps). The post
+       script prints that drift in every run.
+     - wakeup bench, settled bench in make corners (doc/notes/benches.rst)
+   * - C10
+     - With the 3.2 um VGA load the low-VT quads went into triode at ff with high poly (-21 mV
+       at ff_hot_rchigh), while regular-VT quads left the I pair at 28 mV at ss_hot.
+     - high
+     - VGA load 2.5 um, 61 mV at ff_hot_rchigh and 56 mV at ss_hot (headroom bench, schematic).
+     - make crossed record, row headroom
+
+Crossed corners
+---------------
+
+Each block's shortest bench and the trim bench were run once outside CI at the crossings of
+benches/crossed_corners.toml (``make crossed``, with the drawn core extracted, record in
+doc/crossed_record.rst): slow devices with low poly and MIM, fast devices with high poly and MIM,
+fast devices hot at 1.71 V and cold at 1.89 V, and sf and fs at both ends. The locked corners
+stay as they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - ff with high poly and MIM (ff_hot_rchigh): the low-VT quads were in triode, -21 mV, with
+       the 3.2 um VGA load.
+     - high
+     - VGA load 2.5 um (C10). 61 mV there, schematic.
+     - make crossed record
+   * - X2
+     - ss, 85 C, 1.71 V with low poly and MIM (ss_hot_rclow): the weak path's tail bottom device
+       was 36.6 mV over VDSAT, and 44 mV at TRIM -8 with wider cascodes, against 50 mV.
+     - medium
+     - Low-VT cascodes with a two-square bias resistor (D2). 54 mV there, drawn core extracted.
+     - make crossed record, row headroom
+   * - X3
+     - The path phase spread of the extracted core is 3.85 deg at ss_hot_rclow, 5.23 deg at
+       ff_hot_rchigh and 4.75 deg at ff_hot_1v71_rchigh, against 3 deg.
+     - medium
+     - The neutralisation's lead follows the MIM corner and the quad source's lag follows the
+       devices, so they part when the corners cross. Most of the fast-corner spread is at 2
+       units, which no state uses. Open. The trim bench at those corners gives 4.30, 3.28 and
+       3.72 deg of RMS phase error after trim, within 8 deg.
+     - make crossed record, signoff/pending (crossed_corners)
+   * - X4
+     - Every other row of the block benches, the ports bench and the trim bench held at every
+       crossing: QTRIM keeps at least 3 codes free, gain_avg is -1.00 dB at ff_hot_1v71
+       (extracted core), headroom is 54 mV at ss_hot_rclow, both ports stay passive (3.97 ohm
+       at least) and the RMS phase error after trim is 4.30 deg at worst.
+     - none
+     - None needed.
+     - make crossed record
+
+Review of the plan as changed for gain, accuracy and the drawn core
+-------------------------------------------------------------------
+
+The changed plan (this architecture) was read against the specification alone. D2, D3, D5, D6,
+D7, D8 and D9 were checked in small simulations of the reviewer's own, on assumed sizes or
+proxies where the plan gives none, D1 and D10 by reading, and D4 on a proxy netlist. Each was
+then held against the design itself in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - The budget held the schematic at -1.5 dB at ff, 1.71 V and let extraction take 0.9 dB,
+       which leaves -2.4 dB on the extracted core against -2 dB. Wire resistance is not
+       extracted.
+     - high
+     - Budget now -1.0 dB on the schematic and -1.5 dB extracted. The design gives -0.54 dB on
+       the schematic (trim bench) and -1.02 dB with the core extracted (make crossed at
+       ff_hot_1v71). Wire resistance stays out of the simulated netlist, as the layout note
+       says, with hand estimates of the drops in the drawn stripes.
+     - rows gain_avg and gain_avg_ff_1v71 on the extracted core
+   * - D2
+     - At ss, 85 C, 1.71 V one bias resistor can't keep the tail mirror saturated from 30 uA
+       (a 22.5 deg state at a TRIM end) to 160 uA (an axis state).
+     - high
+     - Confirmed on the design once the headroom bench walked TRIM -8, 0 and +7: 42.9 mV at
+       ss_hot. A longer resistor failed the 160 uA end (35 mV), and wider cascodes slowed a path
+       starting from no current until the function row failed at ss_hot. Low-VT cascodes with a
+       two-square resistor give 63 mV at ss_hot, 76 to 100 mV at the other corners and 54 mV at
+       worst over the crossed corners, drawn core extracted. A cascode bias from IREF was not
+       taken, because it adds a bias line to the drawn core.
+     - headroom bench at TRIM -8, 0 and +7, rows headroom and headroom_ff_1v71
+   * - D3
+     - The plan said the n-diffusion part of the VCM drop makes VCM rise at ff and not at ss.
+       The kit's n-diffusion resistor moves only about 4% with the device corner, and the drop
+       as a whole moves with the resistor corner and temperature.
+     - medium
+     - The claim is taken out of the plan. The headroom bench measures the window that matters
+       at every corner and at ff, 1.71 V (56 to 75 mV with the present design, schematic).
+     - headroom bench
+   * - D4
+     - The plan gave no CPU time, and a proxy netlist ran at 1.2 to 10 s per simulated ns.
+     - high
+     - The plan's budgets now hold the CI time. The design measures far less than the proxy:
+       about 8 minutes for the 900 ns function deck at ss_hot, and the whole sign-off as the
+       README's table gives.
+     - timed CI run, README
+   * - D5
+     - A minimum-length PMOS holding VDD in power-down leaks about 30 nA per um at ff, 85 C.
+     - medium
+     - Already handled: the balun tail is 0.35 um long (A1). pd reads 1.33 uA at ff_hot.
+     - pd bench, row pd_current
+   * - D6
+     - The mirror was sized for 40 uA, but TRIM takes the weak path to 30 uA.
+     - low
+     - As D2.
+     - headroom bench at TRIM -8, 0 and +7
+   * - D7
+     - The QAF nodes span 0.32 to 0.50 V, not 0.36 to 0.44 V.
+     - low
+     - The plan now gives 0.37 to 0.47 V at the sign-off corners (balun_qaf bench) and about
+       0.5 V at the crossings. The switches keep at least 1.2 V of drive.
+     - balun_qaf bench, qaf_qtrim row qtrim_margin
+   * - D8
+     - Low poly with low MIM may leave only two QTRIM codes on the low side.
+     - low
+     - No change. The production search on the design picks 3 there and leaves 3 codes free at
+       every corner and crossing.
+     - row qtrim_margin, make crossed record
+   * - D9
+     - The 200 ohm shunt lowers the pin voltage by 1.4 to 1.8 dB against the source.
+     - low
+     - No change. The specification's gain row is taken against the RF_IN pin voltage, as its
+       limit says. The ports bench prints S11 (-2.8 dB at tt), so the match is on record.
+     - ports bench
+   * - D10
+     - No bench shows the start-up of the self-biased tail mirrors and the VCM replica.
+     - low
+     - The wake-up bench starts every gate line from its off rail in state 0 and in state 3 at
+       TRIM -8 (30 uA on the weak path) at every corner, in CI and in make corners.
+     - wakeup bench, row wakeup

@@ -1,6 +1,8 @@
 """The whole macro in an AC session: bench around frovec_core, state and trim codes, swept responses."""
 
 import os
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -99,3 +101,21 @@ class MacroAC:
             self.set(phase=state)
             table[state] = self.response(frequencies)
         return table
+
+
+@dataclass(frozen=True)
+class Corner:
+    folder: Path
+    header: str
+    netlist: str
+    vdd: float
+    temp: float
+
+
+def signoff_corner(label):
+    """The run folder, netlists and corner that signoff hands a command bench; outside signoff the bench stops."""
+    try:
+        return Corner(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        sys.exit(f"{label}: {missing} is not set; this command runs under signoff")

@@ -9,7 +9,22 @@ PHASE_DEG = 5.0
 GAIN_DB = 0.5
 SETTLED_FROM = 300e-9
 SETTLED_TO = 395e-9
+# a window a full 100 ns before the settled one, to show that no slow tail is left
+EARLIER_FROM = 200e-9
+EARLIER_TO = 250e-9
 EVENTS = {"state0": 50e-9, "state3_trim_m8": 650e-9}
+
+
+def ratio(times, output, source, begin, end):
+    chosen = tone.window(times, begin, end)
+    return tone.phasor(times[chosen], output[chosen], FREQUENCY) / tone.phasor(times[chosen], source[chosen], FREQUENCY)
+
+
+def drift(times, output, source, start):
+    """Phase (deg) and gain (dB) of the settled window against the earlier one."""
+    settled = ratio(times, output, source, start + SETTLED_FROM, start + SETTLED_TO)
+    earlier = ratio(times, output, source, start + EARLIER_FROM, start + EARLIER_TO)
+    return float(phase.wrap180(np.degrees(np.angle(settled / earlier)))), float(20 * np.log10(abs(settled / earlier)))
 
 
 def rising_edge(times, enable, after, vdd):
@@ -21,9 +36,7 @@ def rising_edge(times, enable, after, vdd):
 
 def wakeup(times, output, source, start):
     """Seconds from start to the end of the last cycle outside the window around the settled response."""
-    settled_window = tone.window(times, start + SETTLED_FROM, start + SETTLED_TO)
-    settled = tone.phasor(times[settled_window], output[settled_window], FREQUENCY) / \
-        tone.phasor(times[settled_window], source[settled_window], FREQUENCY)
+    settled = ratio(times, output, source, start + SETTLED_FROM, start + SETTLED_TO)
     last_bad = start
     for begin, value in tone.cycles(times, output, FREQUENCY, start, start + SETTLED_FROM):
         chosen = tone.window(times, begin, begin + 1 / FREQUENCY)
@@ -35,7 +48,7 @@ def wakeup(times, output, source, start):
         gain_off = abs(20 * np.log10(abs(response) / abs(settled)))
         if phase_off > PHASE_DEG or gain_off > GAIN_DB:
             last_bad = begin + 1 / FREQUENCY
-    return last_bad - start, abs(settled)
+    return last_bad - start, settled
 
 
 def main():
@@ -49,7 +62,11 @@ def main():
             raise ValueError(f"the transient ends before the settled window of {name}")
         seconds, settled = wakeup(times, output, source, start)
         print(f"wakeup_{name}_ns = {seconds * 1e9:.2f}")
-        print(f"settled_gain_{name}_db = {20 * np.log10(settled):.2f}")
+        print(f"settled_gain_{name}_db = {20 * np.log10(abs(settled)):.2f}")
+        print(f"settled_phase_{name}_deg = {np.degrees(np.angle(settled)):.2f}")
+        phase_drift, gain_drift = drift(times, output, source, start)
+        print(f"settled_drift_{name}_deg = {phase_drift:.3f}")
+        print(f"settled_drift_{name}_db = {gain_drift:.3f}")
         worst = max(worst, seconds)
     print(f"wakeup_ns = {worst * 1e9:.2f}")
 

@@ -57,8 +57,11 @@ module phase_decoder #(
     assign ST = (units_q == 5'd16) ? 5'b11111 : {units_q[3:0], 1'b0};
 
     // Quad polarity
-    assign SI  = (PHASE <= 4'd4) || (PHASE >= 4'd12);
-    assign SQ  = (PHASE <= 4'd8);
+    // A path with no tail current takes the polarity of the other path. Its pair's
+    // capacitance still couples a little of its gate signal into the output, and
+    // this way state k + 8 stays the exact negative of state k.
+    assign SI  = (PHASE <= 4'd4) || (PHASE > 4'd12);
+    assign SQ  = (PHASE < 4'd8);
     assign SIB = ~SI;
     assign SQB = ~SQ;
 

@@ -21,7 +21,7 @@ def expected(state, trim, qtrim, enable, split):
     mixed = state % 4 != 0
     return {
         "units_q": q_units(state, split),
-        "si": int(state <= 4 or state >= 12), "sq": int(state <= 8),
+        "si": int(state <= 4 or state > 12), "sq": int(state < 8),
         "tm": abs(signed) if mixed else 0, "tdir": int(mixed and signed > 0),
         "qt": qtrim, "ena": enable,
     }
@@ -92,6 +92,22 @@ def check(lines, split):
 def test_rtl_matches_the_table(tmp_path):
     ports = [(port, signal) for port, signal in VECTOR_PORTS]
     check(run(tmp_path, [ROOT / "rtl/phase_decoder.sv"], ports), split=4)
+
+
+def test_opposite_states_flip_both_quads(tmp_path):
+    """State k + 8 keeps the units of state k and inverts both quads, the off path's too."""
+    lines = run(tmp_path, [ROOT / "rtl/phase_decoder.sv"], list(VECTOR_PORTS))
+    rows = [LINE.match(line) for line in lines]
+    assert len(rows) == 2 * 16 * 16 * 16 and all(rows), "the bench printed an unreadable or short table"
+    table = {(int(row[1]), int(row[2]), int(row[3]), int(row[4])): row for row in rows}
+    misses = []
+    for (state, trim, qtrim, enable), row in table.items():
+        if state >= 8:
+            continue
+        other = table[(state + 8, trim, qtrim, enable)]
+        if other[5] != row[5] or other[6] == row[6] or other[8] == row[8]:
+            misses.append(f"{state} and {state + 8}")
+    assert not misses, f"{len(misses)} codes break the symmetry, first: {misses[:3]}"
 
 
 def test_rtl_split_of_three(tmp_path):

@@ -48,7 +48,8 @@ def test_wakeup_time_of_a_known_settling(settle_ns):
     source = 0.01 * np.cos(2 * np.pi * FREQUENCY * times)
     seconds, settled = post_wakeup.wakeup(times, output, source, start)
     assert settle_ns - 1.0 < seconds * 1e9 < settle_ns + 1.0
-    assert np.isclose(settled, 100.0, rtol=1e-3)
+    assert np.isclose(abs(settled), 100.0, rtol=1e-3)
+    assert np.isclose(np.angle(settled), 0.3, atol=1e-3)
 
 
 def test_wakeup_catches_a_late_phase_step():
@@ -85,3 +86,16 @@ def test_iip3_of_a_cubic(iip3_volts):
     intercept = 10 * np.log10(iip3_volts ** 2 / (8 * 50)) + 30
     compression = 20 * np.log10(1 - 9 / 4 * cubic * amplitude ** 2) / 2
     assert abs(found - (intercept + compression)) < 0.02
+
+
+def test_wakeup_drift_shows_a_slow_tail():
+    """A phase that still creeps by 2 deg between the earlier and the settled window is reported as drift."""
+    times = np.arange(0, 450e-9, 10e-12)
+    start = 50e-9
+    angle = 0.3 + np.radians(2.0) * np.clip((times - start - 225e-9) / 122.5e-9, 0, 1)
+    output = np.cos(2 * np.pi * FREQUENCY * times + angle)
+    source = np.cos(2 * np.pi * FREQUENCY * times)
+    phase_drift, gain_drift = post_wakeup.drift(times, output, source, start)
+    assert 1.0 < phase_drift < 2.5 and abs(gain_drift) < 0.01
+    steady = np.cos(2 * np.pi * FREQUENCY * times + 0.3)
+    assert abs(post_wakeup.drift(times, steady, source, start)[0]) < 1e-3

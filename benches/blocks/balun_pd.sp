@@ -1,6 +1,7 @@
 balun power-down current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include cells/balun.spice
+.include cells/qaf.spice
 .param vdd=1.89
 
 * The reference sink is off in power-down, as bias_dac turns it off with ENA.
@@ -12,8 +13,11 @@ ibal ibal 0 pwl(0 200u 10n 200u 10.1n 0)
 vrf src 0 0
 rsrc src rf_in 50
 xbalun rf_in outp outn ibal ena enb vdd 0 balun
-rloadp outp 0 1e6
-rloadn outn 0 1e6
+vqt0 qt0 0 0
+vqt1 qt1 0 0
+vqt2 qt2 0 0
+vqt3 qt3 0 {vdd}
+xqaf outp outn ip in qp qn qt0 qt1 qt2 qt3 vdd 0 qaf
 
 .control
 set num_threads=1

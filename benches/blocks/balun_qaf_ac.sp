@@ -1,43 +1,57 @@
-balun and QAF, AC into VGA gate loads
+balun and QAF, AC into the macro's own VGA, buffer and bias
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun.spice
 .include cells/qaf.spice
+.include cells/gilbert_core.spice
+.include cells/bias_dac.spice
+.include cells/out_buffer.spice
+.include cells/vga.spice
+.include benches/common/fixture.spice
 .param vdd=1.8
 
-* supplies and bias
+* supplies and reference
 vdd vdd 0 {vdd}
-vena ena 0 {vdd}
-venb enb 0 0
-ibal ibal 0 200u
+vddref vddref 0 {vdd}
+xmirror iref vdd vddref iref_mirror
 
 * 50 ohm source
 vrf src 0 dc 0 ac 1
 rsrc src rf_in 50
 
+* signal path
+* The sense sources measure the current into the QAF. The wire loads of frovec_core
+* (15 to 20 fF a net) are left out, which is below 0.1 dB at these impedances.
 xbalun rf_in outp outn ibal ena enb vdd 0 balun
 vsensep outp inp 0
 vsensen outn inn 0
+xqaf inp inn ip in qp qn qt0 qt1 qt2 qt3 vdd 0 qaf
+xvga ip in qp qn vgap vgan idac_i idac_q si sib sq sqb vcm ena enb vdd 0 vga
+xbuffer vgap vgan bufp bufn ibuf ena enb vdd 0 out_buffer
+xload bufp bufn macro_load
+xbias iref idac_i idac_q ibal ibuf vcm st0 st1 st2 st3 st4 tm0 tm1 tm2 tm3 tdir ena enb vdd 0 bias_dac
 
-* QTRIM at mid-scale
+* decoder outputs in state 2
+* Eight units on each tail, so both pairs conduct and load the QAF alike. TRIM 0, QTRIM 8.
+vst0 st0 0 0
+vst1 st1 0 0
+vst2 st2 0 0
+vst3 st3 0 0
+vst4 st4 0 {vdd}
+vtm0 tm0 0 0
+vtm1 tm1 0 0
+vtm2 tm2 0 0
+vtm3 tm3 0 0
+vtdir tdir 0 0
+vsi si 0 {vdd}
+vsib sib 0 0
+vsq sq 0 {vdd}
+vsqb sqb 0 0
 vqt0 qt0 0 0
 vqt1 qt1 0 0
 vqt2 qt2 0 0
 vqt3 qt3 0 {vdd}
-xqaf inp inn ip in qp qn qt0 qt1 qt2 qt3 vdd 0 qaf
-
-* VGA input loads
-.subckt vga_gate_load g
-xcouple g gate sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbias gate vbias 0 sky130_fd_pr__res_high_po w=1.41 l=20.47
-vbias vbias 0 1.3
-vsource source 0 0.45
-vdrain drain 0 1.0
-xm drain gate source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-.ends
-xload_ip ip vga_gate_load
-xload_in in vga_gate_load
-xload_qp qp vga_gate_load
-xload_qn qn vga_gate_load
+vena ena 0 {vdd}
+venb enb 0 0
 
 .control
 set num_threads=1
@@ -47,8 +61,10 @@ let balun_supply_ma = -i(vdd)*1000
 let qaf_dc_level = v(ip)
 let balun_tail_margin = @m.xbalun.xmtaila.msky130_fd_pr__pfet_01v8[vds] - @m.xbalun.xmtaila.msky130_fd_pr__pfet_01v8[vdsat]
 let balun_pair_margin = @m.xbalun.xm1.msky130_fd_pr__pfet_01v8[vds] - @m.xbalun.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+let balun_current_ma = 2000*abs(@m.xbalun.xm1.msky130_fd_pr__pfet_01v8[id])
 let balun_gate_bias = v(xbalun.vb)
-echo "balun_supply_ma = $&balun_supply_ma"
+echo "macro_supply_ma = $&balun_supply_ma"
+echo "balun_current_ma = $&balun_current_ma"
 echo "qaf_dc_level = $&qaf_dc_level"
 echo "balun_gate_bias = $&balun_gate_bias"
 echo "balun_tail_margin = $&balun_tail_margin"

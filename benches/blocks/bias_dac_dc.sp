@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 * The mirror has its own supply, so the VDD current is the block's alone.
 vdd_ref vdd_ref 0 {vdd}
 iref_src ref_diode 0 50u
-xref_diode ref_diode ref_diode vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32p as=2.32p pd=16.58 ps=16.58
-xref_out iref_out ref_diode vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32p as=2.32p pd=16.58 ps=16.58
+xref_diode ref_diode ref_diode vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xref_out iref_out ref_diode vdd_ref vdd_ref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 viref iref_out iref 0
 
 * loads at the mirror inputs and the bias pins

@@ -45,7 +45,7 @@ CSQB sqb 0 50f
 .control
 set num_threads=1
 let case = 0
-dowhile case < 4
+dowhile case < 5
   if case = 0
     alterparam k=0
     alterparam t=0
@@ -69,6 +69,12 @@ dowhile case < 4
     alterparam t=-3
     alterparam q=0
     alterparam en=0
+  end
+  if case = 4
+    alterparam k=12
+    alterparam t=5
+    alterparam q=11
+    alterparam en=1
   end
   reset
   op

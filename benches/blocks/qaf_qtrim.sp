@@ -1,63 +1,76 @@
-QTRIM sweep of the QAF behind the balun at 2.45 GHz
+QTRIM sweep of the QAF inside frovec_core at 2.45 GHz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/balun.spice
-.include cells/qaf.spice
+.include ../../cells/balun.spice
+.include ../../cells/qaf.spice
+.include ../../cells/gilbert_core.spice
+.include ../../cells/bias_dac.spice
+.include ../../cells/out_buffer.spice
+.include ../../cells/vga.spice
+.include ../../cells/frovec_core.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/decoder/phase_decoder_cells.spice
+.include ../common/fixture.spice
+
 .param vdd=1.8
-.param code=0
 
-* supplies and bias
-vdd vdd 0 {vdd}
-vena ena 0 {vdd}
-venb enb 0 0
-ibal ibal 0 200u
+* supplies and reference
+vvdd vdd 0 {vdd}
+vvddref vddref 0 {vdd}
+xmirror iref vdd vddref iref_mirror
 
-* 50 ohm source
+* 50 ohm source and the macro's load
 vrf src 0 dc 0 ac 1
-rsrc src rf_in 50
+rsource src rf_in 50
+xload outp outn macro_load
 
-xbalun rf_in inp inn ibal ena enb vdd 0 balun
+* pins, driven by alter in the sweep
+vphase0 phase0 0 0
+vphase1 phase1 0 {vdd}
+vphase2 phase2 0 0
+vphase3 phase3 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vqtrim0 qtrim0 0 0
+vqtrim1 qtrim1 0 0
+vqtrim2 qtrim2 0 0
+vqtrim3 qtrim3 0 {vdd}
+ven en 0 {vdd}
 
-* QTRIM bits of code, 0 or VDD
-vqt0 qt0 0 {vdd*(code-2*floor(code/2))}
-vqt1 qt1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vqt2 qt2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vqt3 qt3 0 {vdd*floor(code/8)}
-xqaf inp inn ip in qp qn qt0 qt1 qt2 qt3 vdd 0 qaf
-
-* VGA input loads
-.subckt vga_gate_load g
-xcouple g gate sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xrbias gate vbias 0 sky130_fd_pr__res_high_po w=1.41 l=20.47
-vbias vbias 0 1.3
-vsource source 0 0.45
-vdrain drain 0 1.0
-xm drain gate source 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-.ends
-xload_ip ip vga_gate_load
-xload_in in vga_gate_load
-xload_qp qp vga_gate_load
-xload_qn qn vga_gate_load
+xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
++ qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec_core
 
 .control
 set num_threads=1
-save ip in qp qn
-op
-let qaf_dc_level = v(ip)
-echo "qaf_dc_level = $&qaf_dc_level"
+save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(outp) v(outn) v(vdd)
+let keep = 0*vector(3)
 
-* code sweep
+op
+let qaf_dc_level = v(xdut.ip)
+echo "qaf_dc_level = $&qaf_dc_level"
+let keep[2] = v(vdd)
+destroy all
+
+* QAF quadrature at the corner, with the macro in state 2 so both VGA inputs carry 8 units
 set best_code = -1
 set best_error = 1000
 set best_phase = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
-  reset
+  let level = keep[2]*($code - 2*floor($code/2))
+  alter vqtrim0 dc=$&level
+  let level = keep[2]*(floor($code/2) - 2*floor($code/4))
+  alter vqtrim1 dc=$&level
+  let level = keep[2]*(floor($code/4) - 2*floor($code/8))
+  alter vqtrim2 dc=$&level
+  let level = keep[2]*floor($code/8)
+  alter vqtrim3 dc=$&level
   ac lin 1 2.45e9 2.45e9
   if length(frequency) ne 1
     echo "error = ac failed at code $code"
     quit 1
   end
-  let phase = 180/pi*ph((v(qp)-v(qn))/(v(ip)-v(in)))
+  let phase = 180/pi*ph((v(xdut.qp) - v(xdut.qn))/(v(xdut.ip) - v(xdut.in)))
   let error = abs(phase - 90)
   echo "phase_q_minus_i_code$code = $&phase"
   if error < $best_error
@@ -69,5 +82,56 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 echo "best_code = $best_code"
 echo "best_phase = $best_phase"
+
+* The production trim picks QTRIM at 1.8 V and 25 C from the step between states 0 and 4
+* at the output, so the same search is run here with the corner's process and passives.
+alter vvdd dc=1.8
+alter vvddref dc=1.8
+alter ven dc=1.8
+alter vphase1 dc=0
+option temp=25
+set trim_code = -1
+set trim_error = 1000
+set trim_step = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = 1.8*($code - 2*floor($code/2))
+  alter vqtrim0 dc=$&level
+  let level = 1.8*(floor($code/2) - 2*floor($code/4))
+  alter vqtrim1 dc=$&level
+  let level = 1.8*(floor($code/4) - 2*floor($code/8))
+  alter vqtrim2 dc=$&level
+  let level = 1.8*floor($code/8)
+  alter vqtrim3 dc=$&level
+  alter vphase2 dc=0
+  ac lin 1 2.45e9 2.45e9
+  if length(frequency) ne 1
+    echo "error = ac failed at code $code, state 0"
+    quit 1
+  end
+  let keep[0] = real(v(outp) - v(outn))
+  let keep[1] = imag(v(outp) - v(outn))
+  destroy all
+  alter vphase2 dc=1.8
+  ac lin 1 2.45e9 2.45e9
+  if length(frequency) ne 1
+    echo "error = ac failed at code $code, state 4"
+    quit 1
+  end
+  let step = 180/pi*ph((v(outp) - v(outn))/(keep[0] + j(keep[1])))
+  let error = abs(step - 90)
+  echo "step_0_to_4_code$code = $&step"
+  if error < $trim_error
+    set trim_error = "$&error"
+    set trim_code = $code
+    set trim_step = "$&step"
+  end
+  destroy all
+end
+let low_side = $trim_code
+let high_side = 15 - $trim_code
+let margin = (low_side + high_side - abs(low_side - high_side))/2
+echo "trim_code = $trim_code"
+echo "trim_step = $trim_step"
+echo "trim_margin_codes = $&margin"
 .endc
 .end

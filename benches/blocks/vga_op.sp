@@ -4,15 +4,16 @@ vga and bias_dac operating point in the axis, 22.5-deg and diagonal states
 .include cells/gilbert_core.spice
 .include cells/vga.spice
 .include cells/bias_dac.spice
+.include cells/out_buffer.spice
+.include benches/common/fixture.spice
 
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
 
-* reference through a PMOS mirror from VDD
-iref_src ref_diode 0 50u
-xref_diode ref_diode ref_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32p as=2.32p pd=16.58 ps=16.58
-xref_out iref ref_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32p as=2.32p pd=16.58 ps=16.58
+* reference through the bench fixture's PMOS mirror
+vddref vddref 0 {vdd}
+xmirror iref vdd vddref iref_mirror
 
 * QAF outputs, 20 ohm at 0.4 V
 vqaf qaf 0 0.4
@@ -21,9 +22,8 @@ rin qaf in 20
 rqp qaf qp 20
 rqn qaf qn 20
 
-* balun and buffer reference diodes
+* balun reference diode
 vibal ibal 0 {vdd-0.7}
-vibuf ibuf 0 0.7
 
 * control pins, polarity positive, trim off
 vst0 st0 0 0
@@ -46,9 +46,9 @@ venb enb 0 0
 xdac iref idac_i idac_q ibal ibuf vcm st0 st1 st2 st3 st4 tm0 tm1 tm2 tm3 tdir ena enb vdd 0 bias_dac
 xvga ip in qp qn outp outn idac_i idac_q si sib sq sqb vcm ena enb vdd 0 vga
 
-* buffer gate load
-cbuf_p outp 0 60f
-cbuf_n outn 0 60f
+* the macro's buffer and load
+xbuffer outp outn bufp bufn ibuf ena enb vdd 0 out_buffer
+xload bufp bufn macro_load
 
 .control
 set num_threads=1

@@ -109,5 +109,164 @@ bench, schematic), still short of -2 dB.
   better. Its PMOS current sources at L = 0.15 um let the QAF's DC level wander from 0.24 V at
   ss_cold to 0.64 V at ff_hot and put the common-gate device in triode at ff_hot, so it was not
   put into the macro. It needs mirrors whose reference drain sits at the output's voltage, or
-  longer devices, and its power-down and wake-up are not simulated yet. This is the next step
-  for gain_avg.
+  longer devices, and its power-down and wake-up are not simulated yet. It is not an option
+  for the macro, because the specification's balun is a resistively loaded differential pair.
+
+Gain at ff and 1.71 V
+---------------------
+
+Rows apply from 1.71 to 1.89 V, so ff at 1.71 V and 85 C (the trim bench with ``--at vdd=1.71``)
+counts as a corner for gain_avg. There the first cut gave -3.45 dB, and the headroom bench read
+43 mV at the I tail cascode. We hold gain_avg to -1.5 dB on the schematic at every corner and at
+this crossing, 0.5 dB above the specification's limit, so that extraction of the core can't take
+it under.
+
+==============================  ======  =======  ======  ======  ==============
+trim bench, schematic           tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+==============================  ======  =======  ======  ======  ==============
+gain_avg, first cut (dB)        +0.38   +2.98    -1.10   -2.70   -3.45
+headroom, first cut (mV)        66      65       54      64      43
+==============================  ======  =======  ======  ======  ==============
+
+The loss budget below is for state 0 at ff, 1.71 V, 85 C, with QTRIM 8 and TRIM 0 (whole-macro AC
+session as in the trim bench, schematic). State 0 reads about 0.3 dB above the average of the 16
+states, which is the law's share.
+
+=================================  ==========  ==========
+stage, 2.45 GHz                    first cut   now
+=================================  ==========  ==========
+RF_IN to the balun gate (dB)       -1.16       -0.80
+balun gate to balun output (dB)    -8.44       -7.38
+balun output to QAF output (dB)    +2.92       +2.93
+MIM coupling to the VGA gate (dB)  -1.09       -0.74
+VGA gate to VGA load (dB)          +6.01       +6.99
+buffer (dB)                        -1.42       -1.20
+RF_IN to output (dB)               -3.17       -0.20
+=================================  ==========  ==========
+
+The crossing lost 0.72 dB in state 0 against ff_hot at 1.89 V, 0.25 dB in the balun, 0.39 dB in
+the VGA and 0.06 dB in the buffer. No device of the signal path is in triode. Two things add up:
+
+* Every bias current falls by 4 to 5% with the supply. The DAC's PMOS units have their bottom
+  devices at 0.22 V of VSD against 0.24 V of VDSAT at ff_hot, so their cascodes give little
+  output resistance and IDAC follows VDD (3%). IBAL and the balun's 1.2 mm tail lose current
+  with their VSD as well (4.9% together).
+* The VGA input pairs' VDS falls from 0.48 to 0.35 V, because VCM does not follow VDD while the
+  quad sources do. The pairs' output conductance rises by 9% and takes more of the signal
+  current beside the quads.
+
+Attempt 4 changed the macro outside gilbert_core. Each step's gain is for state 0 at the crossing
+in the same AC session.
+
+* The VGA load is 19% larger (146 ohm at tt). Its drop comes out of the output buffer's cascode
+  margin, so the buffer was given room first. Its cascodes are twice as wide, its reference
+  resistor is 2.2 kohm instead of 3.1 kohm and its followers are 0.25 um long instead of
+  0.35 um (Output buffer and phase decoder, section Headroom). Together +1.2 dB, 1.0 dB of it in
+  the VGA and 0.2 dB in the buffer.
+* The balun's input and AC-ground capacitors are 10 pF instead of 5 pF, +0.8 dB. The larger
+  input capacitor lifts the gate divider from 0.88 to 0.91 with the wider pair below in place,
+  and the larger AC ground keeps the undriven gate quieter.
+* The VGA's coupling capacitors are 2.9 pF instead of 1.9 pF, +0.35 dB.
+* The balun pair is 1280 um instead of 960 um at the same current, +0.5 dB.
+* Two fifths of the VCM replica's drop is n-diffusion instead of high poly. Its process spread
+  is smaller, so VCM sits higher at ff, where the tail cascodes need it, and no higher at ss,
+  where the input pairs need their VDS. The I tail cascode at the crossing went from 43 to
+  59 mV.
+
+The crossing now loses 0.64 dB against ff_hot at 1.89 V in state 0, most of it still in the bias
+currents. The result holds the target at every corner (trim bench, schematic, no mismatch):
+
+==============================  ======  =======  ======  ======  ==============
+trim bench, schematic           tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+==============================  ======  =======  ======  ======  ==============
+gain_avg (dB)                   +3.24   +5.81    +1.61   +0.18   -0.49
+phase_error (deg)               2.99    3.68     5.78    4.11    4.47
+gain_spread (dB)                0.62    0.60     0.29    0.57    0.56
+headroom (mV)                   66.1    65.2     55.9    67.9    58.5
+==============================  ======  =======  ======  ======  ==============
+
+Active power at tt is 39.9 mW (function bench, schematic), against 39.1 mW before, and the
+power-down current at ff_hot is 1.33 uA (pd bench, schematic), against 0.78 uA before. The
+gain now spans about 6 dB over corners, most of it from the VGA load's poly spread and the
+pairs' gm at -40 C. No row bounds it from above. IIP3 at tt is -0.36 dBm against -0.89 dBm
+before (iip3 bench, schematic), still short of the stretch figure.
+
+Wake-up after the gain changes
+------------------------------
+
+With the larger capacitors the wake-up at ss_hot went from 99 ns to 134 ns (wakeup bench,
+schematic). Probing the bias lines showed VCM as the slow one. It recharges four 2.9 pF coupling
+capacitors through its own output resistance, about 1/gm of the replica plus the 1.2 kohm drop,
+and at ss_hot the gain moves by 0.016 dB for each mV of VCM because the input pairs run close to
+their VDS limit there. The balun's VB settles more slowly still, but the gain hardly depends on
+it (0.01 dB for 50 mV). The VCM leg now carries 600 uA with the replica and the drop scaled to
+keep VCM where it was, which costs 0.36 mW. Wake-up is 117 ns at ss_hot and 68 ns at tt (wakeup
+bench, schematic).
+
+Crossed corners
+---------------
+
+The balun_qaf, out_buffer, ports and headroom benches were run once at each corner of
+benches/crossed_corners.toml (signoff sim, schematic). Every row of the first three holds at
+every crossed corner. The least figures were a QAF input of 11.2 ohm (ff_cold), balun and QAF
+gain of -5.30 dB (ff_hot_1v71), buffer gain of -1.32 dB (ss_hot_rclow), and least real parts of
+4.0 ohm at RF_IN and 47.7 ohm at the output.
+
+The headroom row missed at two crossings in that run, 46.6 mV at ss_cold_rclow and 36.6 mV at
+ss_hot_rclow, both at the bottom device of the I tail mirror in state 3, where the weak path
+carries 4 units. The self-biased cascode sets that device's VDS from the drop across a high-poly
+resistor, which is 13% low with low poly while the slow devices need more VDSAT. The first cut
+missed there too (46.3 and 31.8 mV). The cascodes of the tail mirror are now low-VT devices with
+a two-square bias resistor (Gilbert core, section Cascodes), and the last ``make crossed`` run
+(extracted core, record in doc/crossed_record.rst) gives 54 mV at ss_hot_rclow at TRIM -8, the
+least of every crossing. Every other row of these benches holds at every crossing in that run.
+
+Load and low-VT quads
+---------------------
+
+The gain work above ran with the first cut's regular-VT quads. gilbert_core then moved to 48 um
+low-VT quads, so the pairs keep their VDS at ss_hot (Gilbert core, section Gilbert core). A quad's
+own margin is roughly its VT less the load's drop, and with the 3.2 um load the low-VT quads went
+into triode with fast devices and high poly: -21 mV at ff_hot_rchigh and 0 mV at
+ff_hot_1v71_rchigh (headroom bench at the crossed corners, schematic). Regular-VT quads with
+the same load left the I pair 28 mV over VDSAT at ss_hot instead. The load is now 2.5 um, which
+gives 61 mV at ff_hot_rchigh, 79 mV at ff_hot_1v71_rchigh and 56 mV at ss_hot. It costs about
+0.9 dB at ff, 1.71 V, 85 C against the 3.2 um load (trim bench, schematic: +0.51 dB with 3.2 um,
+-0.36 dB with 2.6 um), which the cross bleed of the core had already won back.
+
+Mismatch of the bias reference
+------------------------------
+
+In the sign-off run of the first cut, mismatch sample 2 lost 1.0 to 1.3 dB of average gain at
+every corner. Probing that sample at tt (whole-macro AC session on the first cut's netlist, seed
+2) showed the VGA tails 15% short of their nominal current, in two steps:
+
+* The DAC's PMOS reference leg (xpleg) copies the IREF diode (xref_n) 1 to 1, and both were
+  4/0.5 um. In sample 2 the copy gave 47.2 uA against 50.8 uA in the diode, so every DAC output
+  (IDAC, IBUF, VCM) was 7% low.
+* The VGA tail mirror's reference unit is one 12/0.15 um device against 32 units in the tail. In
+  sample 2 the I tail gave 3.58 times its input instead of 3.91 (per group of four units), 8%
+  less.
+
+The VGA's gain goes with its tail current, so the two steps cost about 1.1 dB. Both are small
+devices setting a current that the whole macro scales from, which is a design weakness. The
+DAC's diode and its copy are now 8/1 um (the IBAL sink scaled with them to 32/1 um), four times
+the area for half the spread. The tail mirror's units are in gilbert_core and stay at
+L = 0.15 um, where the reference unit's spread remains the larger share.
+
+Samples are drawn in the order of the netlist's devices, so once the netlist changes a sample
+number stands for another part, and the check is statistical. With ten samples (signoff's default
+seed, trim bench, schematic):
+
+==========================  ==========================  ==========================
+corner                      first cut                   now
+==========================  ==========================  ==========================
+tt                          sample 2 1.1 dB below       2.68 to 3.52 dB against
+                            nominal                     3.24 dB, sigma 0.30 dB
+ff, 1.71 V, 85 C            -4.44 to -3.20 dB against   -0.99 to -0.31 dB against
+                            -3.45 dB, sigma 0.34 dB     -0.49 dB, sigma 0.26 dB
+==========================  ==========================  ==========================
+
+No sample now falls more than 0.56 dB below its nominal part, and every sample at the crossing
+stays above -1.5 dB.
+

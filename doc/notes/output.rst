@@ -5,35 +5,76 @@ Output buffer
 -------------
 
 The buffer (cells/out_buffer.spice) is a pair of NMOS source followers from the VGA load, each with a
-2.5 mA cascode sink mirrored 1:12.5 (1:50 in the first cut) from a reference diode fed by IBUF. The followers are low-VT devices
-(W 300 um, L 0.35 um) with the body tied to the source, so the layout must put each one in its own
-p-well over deep n-well. We use low VT because with the VGA at VDD - 0.4 V (1.31 V at 1.71 V) a
-regular-VT follower left its output near 0.45 V at ss_cold, too little for a cascode sink.
+2.5 mA cascode sink mirrored 1:12.5 from a reference diode fed by IBUF. The followers are low-VT
+devices (W 300 um, L 0.25 um) with the body tied to the source, so the layout must put each one in
+its own p-well over deep n-well. We use low VT because the VGA output sits about 0.5 V below VDD at
+ss_hot, and a regular-VT follower would leave too little room for a cascode sink under it.
 
-The cascode gate is the IBUF pin itself. A kit poly resistor (res_high_po, about 2.75 kohm at 200 uA, 11 kohm at 50 uA in the first cut) drops the
-diode gate NG below it by IBUF x R, and a reference cascode of the same current density as the sink
-cascodes gives the reference diode the same VDS as the sink devices. The bottom devices then sit near
-0.28 V, about 0.1 V above their VDSAT. ENB pulls NG and the cascode gate to VSS; ENA is not used.
+The cascode gate is the IBUF pin itself. A kit poly resistor (res_high_po, about 2.2 kohm at tt)
+drops the diode gate NG below it by IBUF x R, and a reference cascode of the same current density
+as the sink cascodes gives the reference diode the same VDS as the sink devices. The bottom devices
+then sit near 0.28 V at tt, about 0.15 V above their VDSAT. ENB pulls NG and the cascode gate to
+VSS. ENA is not used.
 
-These figures are from the first cut, with IBUF at 50 uA, before the changes described in
-Integration of the macro (doc/notes/integration.rst). Results from benches/blocks/out_buffer_ac.sp, schematic, with the VGA modelled as 150 ohm per side at
-VDD - 0.4 V and the load 1 kohm in parallel with 200 fF differential. Margins are VDS - VDSAT.
+Headroom
+--------
 
-=========  ======  ======  ======  ======  ==========  ==========  ==========  ===========
-corner     gain    gain    phase   output  supply      sink        cascode     input C
-           2.40    2.50    2.45    DC                  margin      margin      (diff.)
-=========  ======  ======  ======  ======  ==========  ==========  ==========  ===========
-tt         -1.24   -1.28   -11.5   0.745   5.11 mA     0.186 V     0.282 V     88 fF
-ss_cold    -1.10   -1.13   -10.9   0.602   5.15 mA     0.228 V     0.132 V     83 fF
-ss_hot     -1.51   -1.56   -13.1   0.645   5.15 mA     0.188 V     0.105 V     95 fF
-ff_hot     -1.38   -1.42   -12.1   0.881   5.11 mA     0.138 V     0.437 V     94 fF
-=========  ======  ======  ======  ======  ==========  ==========  ==========  ===========
+The VGA load drop comes straight out of the sink cascode's margin, so the buffer sets how large the
+VGA load can be. Three changes made room for a 19% larger VGA load (Integration of the macro,
+section Gain at ff and 1.71 V):
 
-Gains are in dB, phase in degrees, and the supply current includes the 50 uA of IBUF. The slow and
-fast rows used the kit's ss and ff transistor models with res and cap high (ss) or low (ff).
+* The cascodes are 100 um instead of 50 um. At 2.5 mA the 50 um device ran at a VDSAT of 0.22 V at
+  ss_hot, and the wider one runs at 0.16 V.
+* The resistor is 2.2 kohm instead of 3.1 kohm, so the bottom devices give up the excess VDS that
+  the resistor's corner spread left them at ss_cold (0.23 V of margin).
+* The followers are 0.25 um long instead of 0.35 um. That lowers their VGS a little, raises gm
+  from 26 to 31 mS at ss_hot and cuts their input capacitance, for 0.2 dB more buffer gain.
 
-The sink gate line NG carries about 2.4 pF, so it slews from 50 uA in roughly 26 ns. That is just over
-the 25 ns allowed for one gate line, and the wake-up bench must confirm the buffer settles in time.
+The resistor still tracks the kit's poly corners rather than VDSAT, so the sink margin is least at
+ss_hot with low poly (68 mV) and the cascode margin is least at ff, 1.71 V, 85 C with high poly
+(63 mV), both crossed corners (out_buffer bench, schematic). A bias that tracks VDSAT would give
+both back, and needs a second reference current.
+
+Results
+-------
+
+The out_buffer bench (benches/blocks/out_buffer_ac.sp) drives the buffer from the macro's own
+balun, QAF, VGA and bias DAC in state 2, where the load carries the most current, and loads it
+with 1 kohm in parallel with 200 fF differential. Figures are from the schematic (signoff sim of
+the out_buffer bench). Margins are VDS - VDSAT, gain and phase are from the VGA output to the
+macro output.
+
+============================  ======  =======  ======  ======  ==============
+figure                        tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+============================  ======  =======  ======  ======  ==============
+gain, 2.45 GHz (dB)           -1.10   -1.03    -1.37   -1.16   -1.20
+phase, 2.45 GHz (deg)         -11.7   -11.4    -13.8   -11.8   -12.1
+input DC (V)                  1.352   1.249    1.210   1.453   1.297
+output DC (V)                 0.690   0.537    0.541   0.834   0.679
+sink current, both (mA)       4.95    4.68     4.81    5.22    5.06
+sink margin (V)               0.157   0.176    0.150   0.131   0.114
+cascode margin (V)            0.285   0.154    0.085   0.423   0.283
+follower gm (mS)              35.6    38.4     30.8    33.7    33.0
+input C, differential (fF)    73      70       78      75      76
+============================  ======  =======  ======  ======  ==============
+
+Gain changes by less than 0.04 dB across 2.40 to 2.50 GHz at every corner.
+
+Output port
+-----------
+
+The ports bench (benches/blocks/ports_ac.sp) drives a differential test current into OUTP and
+OUTN of the whole macro in state 0, with RF_IN on its 50 ohm source, and takes the load's own
+admittance out of the result. The real part of the differential output impedance is positive
+from 0.1 to 10 GHz at every corner (row output_passive). It is 86 ohm at 2.45 GHz at tt and
+least at 0.1 GHz, where it is 1/gm of the two followers plus their share of the VGA load.
+
+================================  ======  =======  ======  ======  ==============
+figure                            tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+================================  ======  =======  ======  ======  ==============
+least Re Zout, 0.1-10 GHz (ohm)   55.8    51.8     60.6    58.8    60.0
+Re Zout, 2.45 GHz (ohm)           85.7    84.0     104.7   84.6    86.3
+================================  ======  =======  ======  ======  ==============
 
 Phase decoder
 -------------

@@ -1,0 +1,97 @@
+frovec ports: RF_IN and differential output impedance, gain and S11 from 10 MHz to 10 GHz, state 0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/balun.spice
+.include cells/qaf.spice
+.include cells/gilbert_core.spice
+.include cells/bias_dac.spice
+.include cells/out_buffer.spice
+.include cells/vga.spice
+.include cells/frovec_core.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/decoder/phase_decoder_cells.spice
+.include benches/common/fixture.spice
+
+.param vdd=1.8
+
+* supplies and reference
+vvdd vdd 0 {vdd}
+vvddref vddref 0 {vdd}
+xmirror iref vdd vddref iref_mirror
+
+* 50 ohm source, and a test current into the output for the second sweep
+vrf src 0 dc 0 ac 1
+rsource src rf_in 50
+xload outp outn macro_load
+itest outn outp dc 0 ac 0
+
+* A second copy of the load, driven on its own, gives its admittance so that the
+* macro's output impedance can be taken out of the loaded one.
+vloadref loadref 0 dc 0 ac 1
+xloadref loadref 0 macro_load
+
+* state 0, TRIM 0, QTRIM mid-scale, enabled
+vphase0 phase0 0 0
+vphase1 phase1 0 0
+vphase2 phase2 0 0
+vphase3 phase3 0 0
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vqtrim0 qtrim0 0 0
+vqtrim1 qtrim1 0 0
+vqtrim2 qtrim2 0 0
+vqtrim3 qtrim3 0 {vdd}
+ven en 0 {vdd}
+
+xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
++ qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec_core
+
+.control
+set num_threads=1
+save v(src) v(rf_in) v(outp) v(outn) i(vloadref)
+
+* input sweep: Z = 50 V(rf_in) / (V(src) - V(rf_in))
+ac dec 40 1e7 1e10
+if length(frequency) ne 121
+  echo "error = input sweep failed"
+  quit 1
+end
+write ports_input.raw v(src) v(rf_in) v(outp) v(outn)
+let zin = 50*v(rf_in)/(v(src)-v(rf_in))
+let s11 = (zin-50)/(zin+50)
+let gain = (v(outp)-v(outn))/v(rf_in)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+let band = (frequency ge 1e8) and (frequency le 1.0001e10)
+let zin_re_band = zin_re*band + 1e9*(1-band)
+let zin_re_min = vecmin(zin_re_band)
+echo "zin_re_min_ohm = $&zin_re_min"
+meas ac zin_re_2g45_ohm find zin_re at=2.45e9
+meas ac zin_im_2g45_ohm find zin_im at=2.45e9
+let s11_db = db(s11)
+meas ac s11_2g45_db find s11_db at=2.45e9
+let gain_db = db(gain)
+meas ac gain_2g45_db find gain_db at=2.45e9
+meas ac gain_83m_db find gain_db at=83e6
+meas ac gain_peak_db max gain_db from=1e7 to=1e10
+destroy all
+
+* output sweep: source off, 1 A differential into OUTP, load admittance removed
+alter @vrf[acmag] = 0
+alter @itest[acmag] = 1
+ac dec 40 1e7 1e10
+if length(frequency) ne 121
+  echo "error = output sweep failed"
+  quit 1
+end
+let zout = 1/(1/(v(outp)-v(outn)) + i(vloadref))
+write ports_output.raw v(outp) v(outn) i(vloadref)
+let zout_re = real(zout)
+let band = (frequency ge 1e8) and (frequency le 1.0001e10)
+let zout_re_band = zout_re*band + 1e9*(1-band)
+let zout_re_min = vecmin(zout_re_band)
+echo "zout_re_min_ohm = $&zout_re_min"
+meas ac zout_re_2g45_ohm find zout_re at=2.45e9
+.endc
+.end

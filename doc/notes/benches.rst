@@ -1,0 +1,50 @@
+Benches and records
+===================
+
+Headroom on an extracted core
+-----------------------------
+
+The headroom bench (frovec/bench_headroom.py) reads VDS, VDSAT and ID of the biased devices of
+gilbert_core, the buffer and the balun at the operating point of every state. An extracted
+netlist renumbers its devices and may swap drain and source, so the bench no longer names
+devices. It reads the netlist that sign-off hands it, and picks each device by its gate net and
+the two nets of its channel (frovec/devices.py). For example the I pair's positive device is the
+one with gate IP and channel drain_ip to tail_i, in whichever order Magic wrote them. A role with
+no matching device stops the bench, so a renamed net can't drop a device from the check. The
+same lookup serves the schematic, where it finds the 52 devices of the core, 4 of the buffer and
+3 of the balun.
+
+Wake-up reference against AC
+----------------------------
+
+The wake-up bench judges each cycle against the response it settles to 300 to 395 ns after EN,
+taken from the same transient. A slow tail could hide in that reference, so it was held once
+against the AC response of the same states. The post script now also prints the drift of the
+settled window against the window 200 to 250 ns after EN, and benches/checks.toml holds the
+AC side as the ``settled`` bench (``signoff sim benches/checks.toml wakeup settled --corner tt``).
+
+At tt, on the schematic of the first cut, the transient settles to 1.28 dB and -121.48 deg in
+state 0, and to 0.21 dB and -52.78 deg in state 3 at TRIM -8. AC gives 1.30 dB and -120.69 deg,
+and 0.25 dB and -52.11 deg. The drift between the two windows is 0.014 deg and 0.004 dB, so
+nothing is still moving. The 0.7 deg left is the same in both states and comes from the 20 ps
+time step, which shifts the QAF's resonance slightly. A copy of the deck with a 5 ps step gave
+1.300 dB and -120.78 deg in state 0, within 0.1 deg of AC. The reference is therefore sound, and
+its offset is far below the 5 deg window.
+
+Corner and crossed records
+--------------------------
+
+``make corners`` runs the trim bench with 50 mismatch samples at each sign-off corner (seed 23,
+which CI doesn't use), and the function, wake-up and settled benches at each corner, all with the
+drawn core extracted. ``make crossed`` runs the block benches, the ports and headroom benches and
+the trim bench once at the crossed corners of benches/crossed_corners.toml. Both then call
+frovec/corner_record.py, which reads the printed figures of every run folder and writes
+doc/corner_record.rst or doc/crossed_record.rst. The records give the least, greatest, mean and
+spread of each figure, every run that printed an error or no figure or missed a row, the commands,
+and the run time taken from the files each run folder left. We don't build them from sign-off's
+own tables, because signoff sim leaves sampled rows without corners out of those.
+
+A trim bench run with ``--corner`` and no ``--samples 0`` also runs the samples of the
+phase_error row at every corner named, and a row with ``at`` runs at every corner named too, so
+``make crossed`` passes ``--samples 0`` and its record lists the 1.71 V runs of the crossings
+that are already at 1.71 V twice.

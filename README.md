@@ -64,9 +64,19 @@ make test    # builds everything from source, runs pytest, then signoff on each 
 `make trim SEED=7` runs the production trim on mismatch sample 7 at 1.8 V and 25 C and prints
 both codes and the RMS phase error before and after.
 
+These targets build and check the rest. `make test` runs the first two itself.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws gilbert_core with Magic from the kit's device generators into build/layout |
+| `make pex` | extracts it, capacitance only with parallel fingers merged, for every macro bench |
+| `make layout-png` | writes doc/plots/gilbert_core_layout.png from the built GDS |
+| `make corners` | trim bench with 50 mismatch samples, function and wake-up at every corner, about an hour on 8 cores; writes doc/corner_record.rst |
+| `make crossed` | block benches and the trim bench at the crossed corners of benches/crossed_corners.toml; writes doc/crossed_record.rst |
+
 The project needs these tools of the machine image: ngspice 45 with its shared library,
-Yosys with read_slang, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with its Python module, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 The Python packages are in `requirements.txt`, and both `make` and `.ci/run` install them.
 
@@ -75,12 +85,13 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 | folder | what it holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and frovec_core above them |
+| layout/ | the Magic scripts that draw and extract gilbert_core |
 | rtl/ | the phase decoder |
-| tools/decoder/ | synthesis to kit cells and the SPICE views of the decoder |
-| benches/ | the sign-off benches of the macro, and block benches in benches/blocks/ |
+| tools/ | decoder synthesis and SPICE views, the layout and port plots, bench times |
+| benches/ | the sign-off benches of the macro, block benches in benches/blocks/, and the configurations of the runs outside CI |
 | frovec/ | raw-file reader, phase and gain figures, trim search, bench scripts |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | architecture, design review, design notes |
+| signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the open items |
+| doc/ | architecture, design review, design notes, corner records |
 | tests/ | pytest, test cases and planted faults |
 
 ## Time of each bench in CI
