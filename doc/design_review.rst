@@ -262,7 +262,8 @@ the runs named, unless the extracted core is named.
        buffer cascodes and followers resized, VCM replica partly n-diffusion, and the core's
        cross bleed, which raised the axis gain by 0.9 to 1.7 dB (doc/notes/integration.rst,
        attempt 4). The VGA load then came back from 3.2 to 2.5 um for the low-VT quads (C10).
-       gain_avg is -0.54 dB at ff, 1.71 V and +0.12 dB at ff_hot (trim bench, schematic).
+       gain_avg is -0.54 dB at ff, 1.71 V and +0.12 dB at ff_hot (trim bench, schematic),
+       and -1.00 dB and -0.35 dB with the core extracted (make corners, nominal).
      - rows gain_avg and gain_avg_ff_1v71 on the extracted core, headroom_ff_1v71
    * - C2
      - Mismatch sample 2 lost 1.0 to 1.3 dB of average gain at every corner.
@@ -270,7 +271,8 @@ the runs named, unless the extracted core is named.
      - Two small devices set currents that the whole macro scales from. The DAC's IREF diode
        and its 1:1 copy were 4/0.5 um (7% low in that sample) and are now 8/1 um. The tail
        mirror's single 12 um reference unit gave 8% less and is unchanged. Over ten samples no
-       sample fell more than 0.56 dB below nominal.
+       sample fell more than 0.56 dB below nominal. Over 50 samples with the core extracted
+       the least is 0.71 dB below nominal at tt and -0.86 dB at ff_hot (make corners).
      - trim bench samples in CI, make corners record
    * - C3
      - QTRIM sat on code 15 at ss_cold and ss_hot in every sample and on 5 at ff_hot.
@@ -320,7 +322,8 @@ the runs named, unless the extracted core is named.
      - low
      - The transient drifts by 0.014 deg and 0.004 dB between 200 and 395 ns after EN (tt), and
        stays 0.7 deg and 0.03 dB from AC because of the 20 ps step (0.1 deg with 5 ps). The post
-       script prints that drift in every run.
+       script prints that drift in every run. With the core extracted the offset from AC is
+       0.68 to 0.87 deg and at most 0.04 dB at every corner (make corners).
      - wakeup bench, settled bench in make corners (doc/notes/benches.rst)
    * - C10
      - With the 3.2 um VGA load the low-VT quads went into triode at ff with high poly (-21 mV

@@ -14,7 +14,7 @@ import numpy as np
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:|Traceback|simulation\(s\) aborted|Timestep too small)")
 SAMPLE = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
-LOGS = ("run.log", "command.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class RecordError(ValueError):
@@ -136,7 +136,8 @@ def statistics(runs, limits):
         figures = {}
         for name in names:
             values = np.array([run.figures[name] for run in members if name in run.figures])
-            row = next((row for row in limits if row.bench == bench and row.figure == name and not row.stretch), None)
+            row = next((row for row in limits if row.bench == bench and row.figure == name and not row.stretch
+                        and (not row.corners or corner in row.corners)), None)
             worst = values.min() if row and row.low is not None else values.max() if row and row.high is not None else math.nan
             figures[name] = (len(values), values.min(), values.max(), values.mean(), values.std(), worst)
         result[(bench, corner)] = (members, figures)

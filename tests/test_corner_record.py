@@ -90,3 +90,18 @@ def test_the_extracted_core_is_told_from_the_schematic(tmp_path):
     (folder / "cells.spice").write_text(".subckt gilbert_core a b\nX0 a b a b sky130_fd_pr__nfet_01v8\n.ends\n")
     (run,) = corner_record.collect([tmp_path])
     assert run.view == "extracted core"
+
+
+def test_figures_of_a_deck_bench_come_from_its_post_script(tmp_path, config):
+    folder = run_folder(tmp_path, "function", "tt", "Circuit: frovec\nNo. of Data Rows : 2000\n", log="run.log")
+    (folder / "post.log").write_text("state 0: gain 2.4 dB\nstates_ok = 16\npower_mw = 40.6\n")
+    (run,) = corner_record.collect([tmp_path])
+    assert run.figures == {"states_ok": 16.0, "power_mw": 40.6} and run.errors == []
+
+
+def test_no_worst_where_the_row_does_not_apply_at_that_corner(tmp_path, config):
+    run_folder(tmp_path, "function", "ff_hot", "power_mw = 46\n", log="post.log")
+    run_folder(tmp_path, "function", "tt", "power_mw = 41\n", log="post.log")
+    stats = corner_record.statistics(corner_record.collect([tmp_path]), corner_record.rows([config]))
+    assert stats[("function", "tt")][1]["power_mw"][5] == 41
+    assert corner_record.math.isnan(stats[("function", "ff_hot")][1]["power_mw"][5])

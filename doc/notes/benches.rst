@@ -31,6 +31,20 @@ time step, which shifts the QAF's resonance slightly. A copy of the deck with a 
 1.300 dB and -120.78 deg in state 0, within 0.1 deg of AC. The reference is therefore sound, and
 its offset is far below the 5 deg window.
 
+The last ``make corners`` run repeated the check at every corner with the drawn core extracted
+(record in doc/corner_record.rst). The settled window and AC agree within 0.04 dB and 0.68 to
+0.87 deg in both states at every corner, the same lag from the time step as above, and the
+drift between the two windows is at most 0.073 deg and 0.027 dB (ss_hot and ss_cold):
+
+=======  ===============================  =============================  =======
+corner   state 0, transient against AC    state 3 at TRIM -8             wake-up
+=======  ===============================  =============================  =======
+tt       3.25 dB, -122.94 / -122.17 deg   2.23 dB, -49.10 / -48.42 deg   67.8 ns
+ss_cold  6.40 dB, -122.76 / -121.93 deg   5.74 dB, -56.29 / -55.61 deg   79.6 ns
+ss_hot   2.55 dB, -129.21 / -128.34 deg   2.21 dB, -71.27 / -70.52 deg   81.2 ns
+ff_hot   -0.20 dB, -122.35 / -121.65 deg  -1.56 dB, -41.48 / -40.80 deg  59.2 ns
+=======  ===============================  =============================  =======
+
 Corner and crossed records
 --------------------------
 
