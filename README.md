@@ -20,37 +20,61 @@ and the quads set the quadrant. A 4-bit QAF trim (QTRIM) and a 4-bit I/Q amplitu
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one full
-`signoff run signoff/frovec.toml` on this landing, over the corners tt (1.8 V, 25 C),
-ss_cold (1.71 V, -40 C, poly and MIM high), ss_hot (1.71 V, 85 C, poly and MIM high) and
-ff_hot (1.89 V, 85 C, poly and MIM low), with 10 mismatch samples a corner where the row
-asks for them.
+gilbert_core, the two Gilbert cells with their tail mirrors, is drawn, and every macro bench
+simulates its extraction (capacitance only, parallel fingers merged, `make pex`). The balun, QAF,
+bias DAC, buffer and decoder are schematics with estimated wire loads. This is the view called
+"extracted core" below. Sign-off prints "schematic" for every macro row, because it names a row
+extracted only when every cell of the run has a layout.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| function (steps of 22.5 +/- 11.25 deg, gain within 3 dB, untrimmed) | 16 states | 16 states | every corner | met |
-| RMS phase error after trim, 2.40 to 2.50 GHz | at most 8 deg | 5.82 deg | ss_hot, sample 1 | met |
-| RMS phase error before trim (printed only) | none | 13.5 deg | ss_hot | printed |
-| gain spread at 2.45 GHz | at most 2.0 dB | 0.63 dB | tt | met |
-| average gain at 2.45 GHz | at least -2 dB | -2.70 dB | ff_hot | missed, pending |
-| wake-up | at most 150 ns | 99 ns | ss_hot | met |
-| power-down current | at most 5 uA | 1.16 uA | ff_hot | met |
-| active power | at most 44 mW | 39.1 mW | tt | met |
-| IIP3 (stretch) | at least 0 dBm | -0.89 dBm | tt | missed, gates nothing |
-| model agreement, logic bench and reset, flow | | not built yet | | pending |
+The first table is from the full `signoff run signoff/frovec.toml` of this landing's CI run, over
+the corners tt (1.8 V, 25 C), ss_cold (1.71 V, -40 C, poly and MIM high), ss_hot (1.71 V, 85 C,
+poly and MIM high) and ff_hot (1.89 V, 85 C, poly and MIM low), with 10 mismatch samples a corner
+where the row asks for them.
 
-The average gain is +0.38 dB at tt, +2.98 dB at ss_cold and -1.10 dB at ss_hot. The project's
-own rows (headroom of every biased device, QAF quadrature after QTRIM, balun and QAF input and
-gain, buffer gain) are met, except the path phase spread of gilbert_core, 5.1 deg at ss_hot
-against 3 deg. Every open item and its reason is in `signoff/pending`.
+| row | limit | worst | where | view | status |
+|---|---|---|---|---|---|
+| function (steps of 22.5 +/- 11.25 deg, gain within 3 dB, untrimmed) | 16 states | 16 states | every corner | extracted core | met |
+| RMS phase error after trim, 2.40 to 2.50 GHz | at most 8 deg | 4.17 deg | ss_hot, sample 8 | extracted core | met |
+| RMS phase error before trim (printed only) | none | 9.39 deg | ss_hot | extracted core | printed |
+| gain spread at 2.45 GHz | at most 2.0 dB | 0.54 dB | ff_hot | extracted core | met |
+| average gain at 2.45 GHz | at least -2 dB | -0.35 dB | ff_hot | extracted core | met |
+| average gain at ff, 1.71 V, 85 C | at least -2 dB | -1.00 dB | ff_hot at 1.71 V | extracted core | met |
+| wake-up | at most 150 ns | 81.2 ns | ss_hot | extracted core | met |
+| power-down current | at most 5 uA | 1.34 uA | ff_hot | extracted core | met |
+| active power | at most 44 mW | 40.6 mW | tt | extracted core | met |
+| IIP3 (stretch) | at least 0 dBm | +0.19 dBm | tt | extracted core | met, gates nothing |
+| model agreement, logic bench and reset, flow | | not built yet | | | pending |
+
+The project's own rows are met in the same run: headroom of every biased device at least 63 mV
+(ss_hot) and 75.5 mV at ff, 1.71 V, QAF quadrature after QTRIM 89.9 to 90.9 deg with at least 3
+codes free, the least real part of the RF_IN impedance 4.1 ohm and of the output 51.7 ohm from 0.1
+to 10 GHz, balun and QAF gain -5.21 dB, buffer gain -1.34 dB. The planted fault
+iref_switch_tied_on is caught by pd_current. `signoff run signoff/gilbert_core.toml` ends in
+SIGNOFF PASS: zero DRC errors in Magic and KLayout, LVS matched, the path phase spread of the
+extracted core 2.78 deg at worst (ss_cold, at most 3 deg), and the planted layout fault
+tail_unit_open_drain caught by LVS. Every open item and its reason is in `signoff/pending`.
+
+Runs too long for CI are make targets with committed records, all on the extracted core:
+
+| record | run | result |
+|---|---|---|
+| doc/corner_record.rst | `make corners`: trim with 50 mismatch samples (seed 23), function, wake-up and the AC check of its reference, every corner | RMS phase error after trim 4.59 deg at worst (ss_hot), average gain -0.86 dB at worst (ff_hot), 16 of 16 states, wake-up 81.2 ns; no run missed a row |
+| doc/crossed_record.rst | `make crossed`: block benches, ports, headroom and trim at ten crossed corners | RMS phase error after trim 4.30 deg at worst, average gain -1.00 dB, headroom 54 mV; the core's path phase spread misses 3 deg at three crossings (5.23 deg at worst) |
+
+![RMS phase error after trim over 50 mismatch samples](doc/plots/phase_error_histogram.png)
 
 At typical `make typ` gives this, untrimmed (written by `python3 -m frovec typ --plot
-doc/plots/typ_states.png`, schematic):
+doc/plots/typ_states.png`, schematic, since make typ and make trim read cells/ and not the
+extraction):
 
 ![gain and phase error of the 16 states at typical](doc/plots/typ_states.png)
 
-`make trim SEED=7` finds QTRIM 9 and TRIM -1, and takes the RMS phase error from 4.20 deg to
-3.13 deg at tt, 1.8 V and 25 C (schematic).
+`make trim SEED=7` finds QTRIM 7 and TRIM 0, and takes the RMS phase error from 1.99 deg to
+0.91 deg at tt, 1.8 V and 25 C (schematic, mismatch sample 7).
+
+The drawn core (`make layout-png`):
+
+![gilbert_core as drawn](doc/plots/gilbert_core_layout.png)
 
 ## Set-up
 
@@ -96,22 +120,25 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 
 ## Time of each bench in CI
 
-Measured in the full `signoff run signoff/frovec.toml` of this landing on 8 cores, from the
-files each run folder left (`python3 tools/bench_times.py`, which CI prints too). The whole
-run took 21.7 minutes of wall time and 145 CPU-minutes.
+Measured in the CI run of this landing on a clean clone on 8 cores, from the files each run
+folder left (`python3 tools/bench_times.py`, which CI prints too). The machine was not idle: three
+other jobs ran beside it (load average 10 to 12), so every run took longer than alone. `make test`
+took 34.6 minutes of wall time, of which the macro's sign-off took 32.9 minutes. A measurement
+on an idle machine has not been made for this landing.
 
-| bench | runs | longest run (s) | all runs (CPU-s) |
+| bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| trim | 44 | 130 | 4376 |
-| wakeup | 4 | 484 | 1897 |
-| function | 4 | 481 | 1879 |
-| iip3 | 1 | 455 | 455 |
-| pd | 1 | 65 | 65 |
-| headroom | 4 | 20 | 64 |
-| qaf_qtrim, balun_qaf, gilbert_phase, out_buffer | 4 each | 2 | 16 |
-| planted fault iref_switch_tied_on (pd again) | 1 | 44 | 44 |
+| trim | 45 | 273 | 7693 |
+| wakeup | 4 | 761 | 2948 |
+| function | 4 | 682 | 2585 |
+| iip3 | 1 | 616 | 616 |
+| headroom | 5 | 111 | 381 |
+| qaf_qtrim | 4 | 90 | 306 |
+| pd | 1 | 156 | 156 |
+| balun_qaf, out_buffer, ports | 4 each | 6 | 38 |
+| gilbert_phase (gilbert_core's configuration) | 4 | 13 | 45 |
+| planted fault iref_switch_tied_on (pd again) | 1 | 53 | 53 |
 
 The trim bench finds QTRIM and TRIM by ternary search, which measures 6 or 7 of the 16 TRIM
 codes. `make trim` measures all 16 codes, as the production procedure does. Where the error
-falls and then rises with the code, both give the same codes (tests/test_trim.py). On mismatch
-sample 7 at tt they gave the same codes and the same 3.13 deg.
+falls and then rises with the code, both give the same codes (tests/test_trim.py).
