@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SEED ?= 7
 DECODER := build/decoder
+CTRL_REGS := build/ctrl_regs
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,8 +13,12 @@ CORNER_SEED ?= 23
 CORNER_SAMPLES ?= 50
 CROSSED := ss_cold_rclow,ss_hot_rclow,ff_hot_1v71,ff_cold,ff_hot_rchigh,ff_hot_1v71_rchigh,sf_cold,sf_hot,fs_cold,fs_hot
 JOBS ?= $(shell nproc)
+MODEL_SAMPLES ?= 20
+MODEL_SEED ?= 31
+MODEL_DRAWS ?= 1000
+MODEL_DRAW_SEED ?= 11
 
-.PHONY: all decoder typ trim test pytest signoff corners crossed clean
+.PHONY: all decoder typ trim test pytest signoff corners crossed model flow datasheet datasheet-plots clean
 
 # Python packages the measurement code imports
 build/.requirements: requirements.txt
@@ -23,8 +28,9 @@ build/.requirements: requirements.txt
 
 all: decoder
 
-# decoder views: kit cells for AC and operating point, RTL in d_cosim for transients
-decoder: $(DECODER)/phase_decoder_cells.spice $(DECODER)/phase_decoder_cosim.spice
+# decoder views: kit cells for AC and operating point, RTL in d_cosim for transients,
+# and the control register as kit cells
+decoder: $(DECODER)/phase_decoder_cells.spice $(DECODER)/phase_decoder_cosim.spice $(CTRL_REGS)/ctrl_regs_cells.spice
 
 $(DECODER)/phase_decoder_synth.json: rtl/phase_decoder.sv tools/decoder/synth.tcl
 	mkdir -p $(DECODER)
@@ -32,6 +38,13 @@ $(DECODER)/phase_decoder_synth.json: rtl/phase_decoder.sv tools/decoder/synth.tc
 
 $(DECODER)/phase_decoder_cells.spice: $(DECODER)/phase_decoder_synth.json tools/decoder/cells_spice.py
 	$(PYTHON) tools/decoder/cells_spice.py $< $@
+
+$(CTRL_REGS)/ctrl_regs_synth.json: rtl/ctrl_regs.sv tools/ctrl_regs/synth.tcl
+	mkdir -p $(CTRL_REGS)
+	yosys -q -c tools/ctrl_regs/synth.tcl > $(CTRL_REGS)/synth.log
+
+$(CTRL_REGS)/ctrl_regs_cells.spice: $(CTRL_REGS)/ctrl_regs_synth.json tools/decoder/cells_spice.py
+	$(PYTHON) tools/decoder/cells_spice.py $< $@ --top ctrl_regs
 
 $(DECODER)/phase_decoder.vvp: rtl/phase_decoder.sv
 	mkdir -p $(DECODER)
@@ -71,6 +84,41 @@ crossed: decoder layout pex
 	$(PYTHON) -m frovec.corner_record build/crossed --config signoff/frovec.limits.toml --config signoff/frovec.toml --config benches/crossed_corners.toml \
 		--command "signoff sim benches/crossed_corners.toml qaf_qtrim balun_qaf gilbert_phase out_buffer ports headroom trim --corner $(CROSSED) --samples 0" \
 		--title "Crossed corners" --target "make crossed" --output doc/crossed_record.rst
+
+# model record: the model bench at every corner with mismatch samples, the transistor two-tone
+# bench at tt, then the production trim on 1000 drawn parts a corner and two tones on the model
+# (not in CI). signoff sim exits 1 when a row is missed; the record lists every miss.
+model: decoder layout pex build/.requirements build/model/frovec.osdi
+	rm -rf build/model/bench build/model/iip3 build/model/record
+	-signoff sim signoff/frovec.toml model --corner $(CORNERS) --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED) \
+		-j $(JOBS) --out build/model/bench > build/model/bench.log
+	-signoff sim signoff/frovec.toml iip3 --corner tt --out build/model/iip3 > build/model/iip3.log
+	$(PYTHON) -m frovec.model_record build/model/bench --iip3 build/model/iip3 --osdi build/model/frovec.osdi \
+		--draws $(MODEL_DRAWS) --seed $(MODEL_DRAW_SEED) --jobs $(JOBS) --work build/model/record \
+		--output doc/model_record.rst --plot doc/plots/model_phase_error_histogram.png \
+		--command "signoff sim signoff/frovec.toml model --corner $(CORNERS) --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED)" \
+		--command "signoff sim signoff/frovec.toml iip3 --corner tt" \
+		--command "python3 -m frovec.model_record build/model/bench --iip3 build/model/iip3 --draws $(MODEL_DRAWS) --seed $(MODEL_DRAW_SEED)"
+
+# models/frovec.va for make model; the sign-off bench compiles its own copy into its run folder
+build/model/frovec.osdi: models/frovec.va
+	mkdir -p build/model
+	openvaf models/frovec.va -o $@ > build/model/openvaf.log
+
+# the logic through the stock OpenROAD flow, routed and timed at the slow and fast corners (about 2 minutes)
+flow:
+	$(PYTHON) tools/flow/run_flow.py
+
+# doc/datasheet.md from the last full sign-off run (make test) and the records of make corners and make model
+SIGNOFF_RUN ?= build/signoff
+datasheet: build/.requirements
+	$(PYTHON) tools/datasheet.py --frovec-report $(SIGNOFF_RUN)/frovec/report.json \
+		--core-report $(SIGNOFF_RUN)/gilbert_core/report.json
+
+# the datasheet's plots of the RMS phase error over the band and of the wake-up, from the runs of make corners
+datasheet-plots: decoder build/.requirements
+	$(PYTHON) tools/plot_trim_band.py $(addprefix build/corners/trim/spec/trim/,tt ss_cold ss_hot ff_hot) --jobs 2
+	$(PYTHON) tools/plot_wakeup.py $(addprefix build/corners/transient/spec/wakeup/,tt ss_cold ss_hot ff_hot)
 
 pytest: build/.requirements
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -1,4 +1,4 @@
-frovec power-down current: EN low, IREF from VDD, decoder as kit cells on VDD
+frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as kit cells on VDD
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/balun.spice
 .include ../cells/qaf.spice
@@ -7,45 +7,96 @@ frovec power-down current: EN low, IREF from VDD, decoder as kit cells on VDD
 .include ../cells/out_buffer.spice
 .include ../cells/vga.spice
 .include ../cells/frovec_core.spice
+.include ../cells/frovec.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/decoder/phase_decoder_cells.spice
+.include ../build/ctrl_regs/ctrl_regs_cells.spice
 .include common/fixture.spice
+.include logic/host.spice
 
 .param vdd=1.8
 
 * the mirror output is on vdd, so its leakage into IREF counts
 vvdd vdd 0 {vdd}
 vvddref vddref 0 {vdd}
+vvddhost vddhost 0 {vdd}
 xmirror iref vdd vddref iref_mirror
 
 vrf src 0 dc 0 sin(0 10m 2.45g)
 rsource src rf_in 50
 xload outp outn macro_load
 
-* a mixed state with trim, so every steering switch and trim leg is set
-ven en 0 0
-vphase0 phase0 0 {vdd}
-vphase1 phase1 0 {vdd}
-vphase2 phase2 0 0
-vphase3 phase3 0 0
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim3 trim3 0 0
-vqtrim0 qtrim0 0 0
-vqtrim1 qtrim1 0 0
-vqtrim2 qtrim2 0 0
-vqtrim3 qtrim3 0 {vdd}
+* Reset is held to 70 ns with EN_IN high, so RST_N alone must power the macro down.
+* EN_IN falls at 60 ns. Two clock cycles then load state 3, TRIM +7 and QTRIM 8, which
+* set every steering switch and trim leg, and the clock stops at 110 ns so both windows
+* (20 to 60 ns and 160 to 260 ns) hold static current only. From 260 ns the clock runs at
+* 50 MHz again with LOAD and TLOAD low, as a host may leave it in power-down, and the third
+* window (280 to 380 ns, five whole periods) holds the register's clock current too.
+vh_rst_n h_rst_n 0 pwl(0 0 70n 0 70.2n {vdd})
+vh_en h_en 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
+vh_clk h_clk clk_free pwl(0 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0)
+vh_clk_free clk_free 0 pulse(0 {vdd} 260n 0.2n 0.2n 9.8n 20n)
+vh_load h_load 0 pwl(0 0 110n 0 110.2n {vdd} 120n {vdd} 120.2n 0)
+vh_phase0 h_phase0 0 {vdd}
+vh_phase1 h_phase1 0 {vdd}
+vh_phase2 h_phase2 0 0
+vh_phase3 h_phase3 0 0
+vh_trim0 h_trim0 0 {vdd}
+vh_trim1 h_trim1 0 {vdd}
+vh_trim2 h_trim2 0 {vdd}
+vh_trim3 h_trim3 0 0
+vh_qtrim0 h_qtrim0 0 0
+vh_qtrim1 h_qtrim1 0 0
+vh_qtrim2 h_qtrim2 0 0
+vh_qtrim3 h_qtrim3 0 {vdd}
 
-xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
-+ qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec_core
+xdrive_rst_n h_rst_n rst_n vddhost host_driver
+xdrive_en h_en en vddhost host_driver
+xdrive_clk h_clk clk vddhost host_driver
+xdrive_load h_load load vddhost host_driver
+xdrive_tload h_load tload vddhost host_driver
+xdrive_phase0 h_phase0 phase0 vddhost host_driver
+xdrive_phase1 h_phase1 phase1 vddhost host_driver
+xdrive_phase2 h_phase2 phase2 vddhost host_driver
+xdrive_phase3 h_phase3 phase3 vddhost host_driver
+xdrive_trim0 h_trim0 trim0 vddhost host_driver
+xdrive_trim1 h_trim1 trim1 vddhost host_driver
+xdrive_trim2 h_trim2 trim2 vddhost host_driver
+xdrive_trim3 h_trim3 trim3 vddhost host_driver
+xdrive_qtrim0 h_qtrim0 qtrim0 vddhost host_driver
+xdrive_qtrim1 h_qtrim1 qtrim1 vddhost host_driver
+xdrive_qtrim2 h_qtrim2 qtrim2 vddhost host_driver
+xdrive_qtrim3 h_qtrim3 qtrim3 vddhost host_driver
+
+xdut rf_in outp outn iref clk rst_n load tload phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
++ qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec
 
 .control
 set num_threads=1
-save i(vvdd)
-tran 50p 300n 0 50p
-meas tran idd avg i(vvdd) from=200n to=300n
-let idd_ua = -idd * 1e6
-echo "idd_ua = $&idd_ua"
+save i(vvdd) v(xdut.phase_q0) v(xdut.phase_q1) v(xdut.trim_q2) v(xdut.qtrim_q3) v(xdut.en_q)
+tran 50p 380n 0 50p
+meas tran idd_reset avg i(vvdd) from=20n to=60n
+meas tran idd_written avg i(vvdd) from=160n to=260n
+meas tran idd_clocked avg i(vvdd) from=280n to=380n
+* the written state must have reached the decoder, and EN must be low in both windows
+meas tran phase_q0 find v(xdut.phase_q0) at=160n
+meas tran phase_q1 find v(xdut.phase_q1) at=160n
+meas tran trim_q2 find v(xdut.trim_q2) at=160n
+meas tran qtrim_q3 find v(xdut.qtrim_q3) at=160n
+meas tran en_reset max v(xdut.en_q) from=20n to=60n
+meas tran en_written max v(xdut.en_q) from=160n to=380n
+meas tran phase_q0_clocked find v(xdut.phase_q0) at=380n
+let written = phase_q0 gt 0.9 and phase_q1 gt 0.9 and trim_q2 gt 0.9 and qtrim_q3 gt 0.9 and en_reset lt 0.9 and en_written lt 0.9 and phase_q0_clocked gt 0.9
+let idd_reset_ua = -idd_reset * 1e6
+let idd_written_ua = -idd_written * 1e6
+let idd_clocked_ua = -idd_clocked * 1e6
+compose idd_all values $&idd_reset_ua $&idd_written_ua $&idd_clocked_ua
+let idd_worst_ua = vecmax(idd_all)
+echo "held in reset: $&idd_reset_ua uA; state 3, TRIM +7 written with EN low: $&idd_written_ua uA; the same with CLK at 50 MHz: $&idd_clocked_ua uA"
+if written
+  echo "idd_ua = $&idd_worst_ua"
+else
+  echo "pd: the register did not take state 3 and TRIM +7, or EN was not low"
+endif
 .endc
 .end

@@ -18,7 +18,8 @@ the output common mode stay put from state to state.
                 ^ IBAL       ^ QT[3:0]     +------------------+       ^ IBUF
                 |            |                ^ IDAC_I, IDAC_Q, VCM   |
   IREF ----> bias_dac (16 steered units, trim source and sink, IBAL, IBUF, VCM)
-  PHASE, TRIM, QTRIM, EN ----> phase_decoder (kit standard cells) ----> ST, SI/SQ, TM, TDIR, QT, ENA/ENB
+  PHASE, TRIM, QTRIM, EN, CLK, RST_N, LOAD, TLOAD ----> ctrl_regs (kit standard cells)
+      ----> phase_decoder (kit standard cells) ----> ST, SI/SQ, TM, TDIR, QT, ENA/ENB
 
 Blocks
 ------
@@ -45,8 +46,11 @@ out_buffer        cells/out_buffer.spice      low-VT NMOS followers with body at
 phase_decoder     rtl/phase_decoder.sv        combinational decode, synthesised to sky130_fd_sc_hd
 frovec_core       cells/frovec_core.spice     the blocks above and the decoder, with wire loads
                                               between blocks
-ctrl_regs         rtl/ctrl_regs.sv            not built yet
-frovec            cells/frovec.spice          not built yet
+ctrl_regs         rtl/ctrl_regs.sv            PHASE shadow on CLK and transfer on LOAD, TRIM and QTRIM
+                                              on TLOAD, asynchronous reset from RST_N, synthesised to
+                                              sky130_fd_sc_hd (16 flip-flops and one AND gate)
+frovec            cells/frovec.spice          ctrl_regs in front of frovec_core, with wire loads
+                                              between them
 ================  ==========================  ===========================================================
 
 Changes against the first plan
@@ -134,6 +138,29 @@ EN               input      1 active, 0 power-down
 VDD, VSS         supply     1.71 to 1.89 V
 ===============  =========  ===============================================================
 
+Pins of frovec
+--------------
+
+frovec has the pins of frovec_core, with PHASE, TRIM and QTRIM taken through ctrl_regs, and
+four more. The host changes the code pins 2 ns after a rising CLK edge and raises LOAD or
+TLOAD at a falling edge, as a pulse that returns low before the next write. PHASE reaches the
+shadow only at a rising CLK edge, so a phase code must be on the pins at the rising edge before
+the falling edge where LOAD rises; it may already carry the next code when LOAD rises. TRIM
+and QTRIM have no shadow and must hold until TLOAD has risen, because TLOAD takes them from
+the pins. The clock may run in power-down.
+
+===============  =========  ===============================================================
+pin              direction  description
+===============  =========  ===============================================================
+CLK              input      50 MHz, PHASE is sampled into the shadow on every rising edge
+LOAD             input      a rising edge moves the shadow to the decoder
+TLOAD            input      a rising edge takes TRIM and QTRIM into the decoder
+RST_N            input      0 resets asynchronously to state 0, TRIM 0 and QTRIM 8, and holds
+                            the macro powered down
+EN               input      as on frovec_core, passed around the registers and forced low by
+                            RST_N
+===============  =========  ===============================================================
+
 Decoder outputs
 ---------------
 
@@ -175,16 +202,44 @@ sign-off accepts it as the cell's extracted netlist because it matches the schem
 all of Magic's capacitance. signoff/gilbert_core.toml holds the drawn core on its own: DRC in
 Magic and KLayout, LVS, and its path phase spread on the extraction.
 
-Rules for parts not built yet
------------------------------
+Control register
+----------------
 
-* ctrl_regs holds PHASE, TRIM and QTRIM. EN passes around it as a direct pin to frovec_core,
-  forced low by RST_N, so the wake-up time is measured from the EN pin and no clock edge adds
-  to it.
-* The power-down bench counts ctrl_regs as synthesised kit cells on VDD, reset into
-  power-down, once it exists.
-* The whole-circuit bench of frovec writes a pattern into ctrl_regs and reads it back at
-  every corner.
+ctrl_regs holds PHASE, TRIM and QTRIM. EN passes around it to frovec_core through one AND
+gate with RST_N, so the wake-up time is measured from the EN pin and no clock edge adds to
+it. LOAD and TLOAD clock their registers directly rather than through enable muxes, because
+every kit flip-flop and mux costs transient time. The power-down bench counts ctrl_regs as
+kit cells on VDD, held in reset and again after a write with EN low. The pattern bench writes
+seven codes into frovec through LOAD and TLOAD at every corner and reads them back from the
+phase steps, trim moves and gains they set. The function, trim and wake-up benches stay on
+frovec_core, where the register would only add run time. doc/notes/logic.rst has the
+details.
+
+The logic (ctrl_regs and the decoder, wrapped in rtl/frovec_logic.sv) goes through the kit's
+stock OpenROAD flow on sky130_fd_sc_hd by one script (tools/flow/run_flow.py) with the slow and
+fast corners and a 5% derate. The SDC declares CLK, LOAD and TLOAD as 50 MHz clocks, LOAD
+rising at the falling CLK edge, and the bench fails on any unconstrained endpoint. The flow
+rows hold the router's violations and the worst setup and hold slack of both corners
+(doc/notes/flow.rst). The macro's benches simulate the synthesised netlist as kit cells, not
+the routed one.
+
+Model
+-----
+
+models/frovec.va (frovec_model) holds the signal path from RF_IN to the buffer outputs as
+equations, continuous time, compiled with OpenVAF and loaded into ngspice as OSDI. Its inputs are
+the decoder outputs (ST, SI/SIB, SQ/SQB, TM, TDIR, QT, ENA), so the logic bench and the model
+bench can drive it from the decoder. It has the DAC's unit and trim currents, the balun's
+transconductance and input shunt, the QAF as drawn with its switched 2R branches and QTRIM, the
+VGA's transconductance and quad-source lag in the tail share, the idle path's leak, the shared
+load and the buffer's gain and pole, with tanh limiting for linearity. The model bench fits these
+from block runs at the corner in the same session and runs the model and the transistor macro at
+the same codes (TRIM 0 with QTRIM 8, and the codes the trim finds), and model_agreement holds
+the difference of the two RMS phase errors. The same bench prints the fitted current of each
+steered DAC group against its units times the mean unit current, an own row (dac_units, 3%) that
+the trim and the refit can't absorb, and the DAC sum IDAC_I + IDAC_Q against 160 uA, which is
+printed only, because the clean design is 6.5% low at ss_cold (Behavioural model note).
+`make model` carries the records too long for CI (1000 mismatch draws a corner, linearity).
 
 Budgets
 -------
@@ -194,7 +249,10 @@ item                    budget                 note
 ======================  =====================  =============================================
 active power, typical   42 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and the cross bleed,
                                                buffer 5 mA, bias legs about 1.5 mA
-power-down current      1 uA (spec 5 uA)       IREF path open, decoder cells' leakage
+power-down current      3.5 uA (spec 5 uA)     IREF path open, decoder and register leakage
+                                               (1.3 uA at ff_hot), and the register's clock
+                                               and shadow at 50 MHz when the host leaves CLK
+                                               running (2.1 uA more, pd bench)
 average gain            at least -1.0 dB on    balun and QAF about -4.5 dB, VGA about
                         the schematic and      +10 dB on an axis state, law loss, buffer
                         -1.5 dB on the         -1.2 dB. Extraction of the core takes about
@@ -226,7 +284,20 @@ trim            one ngspice session: untrimmed sweep, QTRIM and TRIM    phase_er
                                                                         gain_avg_ff_1v71
 wakeup          transient, EN rising in state 0 and in state 3 at       wakeup
                 TRIM -8
-pd              transient, EN low, IREF from VDD                        pd_current
+pd              transient on frovec, held in reset, then state 3 at     pd_current
+                TRIM +7 written with EN low, clock stopped and then
+                running at 50 MHz, IREF from VDD; the worst window
+pattern         transient on frovec, seven writes through LOAD and      own row pattern
+                TLOAD read back from 20 ns windows at 2.45 GHz
+logic           Icarus, every code through ctrl_regs and the decoder    logic_bench,
+                on the RTL and the cells, the reset test, and the       logic_reset
+                model in ngspice driven by the decoded bits of every
+                state
+model           block runs, fit, the model and the transistor macro's   model_agreement,
+                AC sweep at the same codes                              own row dac_units
+flow            stock OpenROAD flow of the logic, slow and fast         flow_violations,
+                corners                                                 flow_setup_slack,
+                                                                        flow_hold_slack
 iip3            transient, two tones 10 MHz apart                       iip3
 headroom        operating point in every state, devices found by their  own rows headroom
                 nets so the extracted core is judged too                and headroom_ff_1v71

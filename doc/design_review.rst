@@ -467,3 +467,108 @@ then held against the design itself in the runs named.
      - The wake-up bench starts every gate line from its off rail in state 0 and in state 3 at
        TRIM -8 (30 uA on the weak path) at every corner, in CI and in make corners.
      - wakeup bench, row wakeup
+
+Review of the plan with the register, the flow and the model
+------------------------------------------------------------
+
+The plan with ctrl_regs, the top cell frovec, the pattern, logic and flow benches and the model
+was read against the specification alone, before the figures below were taken. R1 to R5 were
+shown in the reviewer's own small runs (Icarus, Yosys with OpenSTA, ngspice with kit cells), R6
+and R7 were worked by hand on the plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The logic bench was an Icarus bench, which can't run Verilog-A, and d_cosim loses events,
+       so no bench put the logic around the model as the specification asks.
+     - high
+     - The logic bench drives the model in ngspice from the decoded bits of the cells walk and
+       checks every state's step and gain and the direction of the trims (Logic note).
+     - logic bench, row logic_bench
+   * - R2
+     - With only CLK declared, OpenSTA leaves 25 endpoints unconstrained and still prints a
+       positive slack. The plan named no flow, constraints or slack rows.
+     - high
+     - The flow script declares CLK, LOAD and TLOAD, times RST_N for recovery and removal, and
+       fails on any unconstrained endpoint (check_setup). The plan now has the flow.
+     - flow bench, rows flow_violations, flow_setup_slack, flow_hold_slack
+   * - R3
+     - With CLK running in power-down the shadow and its clock draw 2.2 to 3.1 uA at ff_hot, which
+       the 1 uA budget and the pd bench (clock stopped) left out.
+     - medium
+     - The pd bench has a third window with CLK at 50 MHz and the row takes the worst window:
+       3.45 uA at ff_hot against 5 uA. The budget is 3.5 uA.
+     - pd bench, row pd_current
+   * - R4
+     - A phase code set in the same cycle as its LOAD reaches the shadow one edge late, and LOAD
+       held high loses the next write.
+     - medium
+     - The pins of frovec now state the one-cycle latency of PHASE and that LOAD and TLOAD are
+       pulses. The logic bench's mixed operations move PHASE_IN right after the edge, so LOAD
+       must take the shadow and not the pins.
+     - logic bench, planted fault load_takes_pins
+   * - R5
+     - An RTL reset test whose RST_N starts at 0 by initialiser never fires the asynchronous
+       reset, and the RTL stays X while the cells show 0.
+     - low
+     - Already handled. The reset test starts every input at X and drives RST_N low after time
+       zero, on the RTL and on the cells.
+     - logic bench, row logic_reset
+   * - R6
+     - CI was measured at 34.6 minutes on a loaded machine before pattern, model, logic and flow
+       were added, against a 30-minute aim.
+     - medium
+     - The model bench takes about 1 CPU-minute a corner, the pattern bench about 5, the flow 2
+       on two cores, the logic 3 s. CI is measured again on an idle machine with every bench
+       (README). Reusing trim codes across benches was not done, because benches share no
+       results.
+     - CI run, README bench times
+   * - R7
+     - Every model parameter was a single fitted value, so 1000 draws would repeat one part.
+     - medium
+     - The draw sizes come from 20 mismatch samples a corner of the model bench, each refitted,
+       and move the parameters together as they moved in the samples (model record).
+     - make model record
+
+Findings while building the register, the flow and the model
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - E1
+     - IDAC_I + IDAC_Q is 6.5% low at ss_cold and 5.4% high at ff_hot against 160 uA: the
+       bench's IREF mirror, the reference copy's drain voltage and triode bottom devices at
+       ff_hot add up (Behavioural model note).
+     - low
+     - Not mended. It is a gain error of every path alike, and the gain rows hold with it. The
+       sum is printed by the model bench, and the planted DAC fault is caught instead by the
+       groups' ratio (E2).
+     - model bench (dac_sum_error_pct, printed only)
+   * - E2
+     - A steered group drawn at the wrong width is absorbed: with the 4-unit group at half width
+       the trimmed phase error is 5.57 deg at tt and the model agrees within 0.05 deg.
+     - medium
+     - Own row dac_units: each group's fitted current within 3% of its units times the mean
+       unit current. 1.44% at worst on the clean design (ss_cold), 42.7% with the fault.
+     - row dac_units, planted fault dac_group_half_width
+   * - E3
+     - Registers made a transient about 3.7 times slower, and a path that starts from no current
+       needs 20 to 30 ns, so a short pattern read state 9 as state 8 at ss_hot.
+     - medium
+     - The pattern bench holds no reset, writes only states where both paths carry current and
+       reads the first write from a 40 ns window (Logic note).
+     - pattern bench, row pattern

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the synthesised phase decoder as a subcircuit of sky130_fd_sc_hd cells."""
+"""Write a synthesised logic block (phase decoder or control register) as a subcircuit of sky130_fd_sc_hd cells."""
 
 import argparse
 import json
@@ -7,15 +7,27 @@ import os
 import re
 import sys
 
-PORTS_IN = [("PHASE", 4), ("TRIM", 4), ("QTRIM", 4), ("EN", 0)]
-PORTS_OUT = [("ST", 5), ("SI", 0), ("SIB", 0), ("SQ", 0), ("SQB", 0), ("TM", 4),
-             ("TDIR", 0), ("QT", 4), ("ENA", 0), ("ENB", 0)]
+# Inputs, outputs and buffered outputs of each block, in subcircuit pin order.
+# In the decoder the quad gates, QAF switches and the enable fan-out are the heavy
+# loads; the rest drive a few small switch gates and take the logic cell's output
+# as it is. The register only drives the decoder next to it.
+DESIGNS = {
+    "phase_decoder": (
+        [("PHASE", 4), ("TRIM", 4), ("QTRIM", 4), ("EN", 0)],
+        [("ST", 5), ("SI", 0), ("SIB", 0), ("SQ", 0), ("SQB", 0), ("TM", 4),
+         ("TDIR", 0), ("QT", 4), ("ENA", 0), ("ENB", 0)],
+        {"SI", "SIB", "SQ", "SQB", "QT0", "QT1", "QT2", "QT3", "ENA"},
+    ),
+    "ctrl_regs": (
+        [("CLK", 0), ("RST_N", 0), ("LOAD", 0), ("TLOAD", 0), ("PHASE_IN", 4), ("TRIM_IN", 4),
+         ("QTRIM_IN", 4), ("EN_IN", 0)],
+        [("PHASE", 4), ("TRIM", 4), ("QTRIM", 4), ("EN", 0)],
+        set(),
+    ),
+}
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
 OUTPUT_BUFFER = CELL_PREFIX + "buf_2"
-# quad gates, QAF switches and the enable fan-out are the heavy loads; the rest
-# drive a few small switch gates and take the logic cell's output as it is
-BUFFERED = {"SI", "SIB", "SQ", "SQB", "QT0", "QT1", "QT2", "QT3", "ENA"}
 TIE = CELL_PREFIX + "conb_1"
 
 
@@ -65,8 +77,11 @@ def main():
     module = design["modules"][args.top]
     orders = kit_pin_orders(args.kit_spice)
 
-    pins_in = expand(PORTS_IN)
-    pins_out = expand(PORTS_OUT)
+    if args.top not in DESIGNS:
+        fail(f"no port list for {args.top}")
+    ports_in, ports_out, buffered = DESIGNS[args.top]
+    pins_in = expand(ports_in)
+    pins_out = expand(ports_out)
 
     # Net names for every bit
     net_of_bit = {}
@@ -99,7 +114,7 @@ def main():
     direct = {}
     for pin in pins_out:
         bit = drivers_of_output[pin]
-        if pin in BUFFERED or bit in ("0", "1", "x", "z") or bit in net_of_bit or bit in direct.values():
+        if pin in buffered or bit in ("0", "1", "x", "z") or bit in net_of_bit or bit in direct.values():
             continue
         direct[pin] = bit
         net_of_bit[bit] = pin
@@ -157,7 +172,7 @@ def main():
 
     header = " ".join(pins_in + pins_out + ["VDD", "VSS"])
     with open(args.output, "w") as handle:
-        handle.write(f"* Phase decoder as sky130_fd_sc_hd cells, from {os.path.basename(args.netlist)}\n")
+        handle.write(f"* {args.top} as sky130_fd_sc_hd cells, from {os.path.basename(args.netlist)}\n")
         handle.write(f".subckt {args.top} {header}\n")
         handle.write("\n".join(lines) + "\n")
         handle.write(f".ends {args.top}\n")

@@ -1,0 +1,3 @@
+* gilbert_core, extracted by the project
+.subckt gilbert_core a b
+.ends

@@ -97,10 +97,13 @@ These targets build and check the rest. `make test` runs the first two itself.
 | `make layout-png` | writes doc/plots/gilbert_core_layout.png from the built GDS |
 | `make corners` | trim bench with 50 mismatch samples, function and wake-up at every corner, about an hour on 8 cores; writes doc/corner_record.rst |
 | `make crossed` | block benches and the trim bench at the crossed corners of benches/crossed_corners.toml; writes doc/crossed_record.rst |
+| `make flow` | the logic (ctrl_regs and the decoder) through the stock OpenROAD flow, slow and fast corners, about 2 minutes |
+| `make datasheet` | writes doc/datasheet.md from the last full sign-off run and the records of make corners and make model |
+| `make datasheet-plots` | writes doc/plots/trim_band.png and doc/plots/wakeup.png from the runs of make corners |
 
 The project needs these tools of the machine image: ngspice 45 with its shared library,
-Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with its Python module, the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout with its Python module, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, OpenVAF, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints.
 The Python packages are in `requirements.txt`, and both `make` and `.ci/run` install them.
 
@@ -108,14 +111,15 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 
 | folder | what it holds |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and frovec_core above them |
+| cells/ | one SPICE subcircuit a block, frovec_core above them, and frovec with the control register in front |
 | layout/ | the Magic scripts that draw and extract gilbert_core |
-| rtl/ | the phase decoder |
-| tools/ | decoder synthesis and SPICE views, the layout and port plots, bench times |
+| rtl/ | the phase decoder, the control register and the top of the logic flow |
+| models/ | the Verilog-A model of the signal path |
+| tools/ | synthesis and SPICE views of the logic, the OpenROAD flow script, the datasheet generator, plots, bench times |
 | benches/ | the sign-off benches of the macro, block benches in benches/blocks/, and the configurations of the runs outside CI |
 | frovec/ | raw-file reader, phase and gain figures, trim search, bench scripts |
 | signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the open items |
-| doc/ | architecture, design review, design notes, corner records |
+| doc/ | architecture, design review, design notes, corner and model records, the datasheet |
 | tests/ | pytest, test cases and planted faults |
 
 ## Time of each bench in CI
