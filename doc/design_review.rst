@@ -526,8 +526,8 @@ and R7 were worked by hand on the plan's figures.
        were added, against a 30-minute aim.
      - medium
      - The model bench takes about 1 CPU-minute a corner, the pattern bench about 5, the flow 2
-       on two cores, the logic 3 s. CI is measured again on an idle machine with every bench
-       (README). Reusing trim codes across benches was not done, because benches share no
+       on two cores, the logic 3 s. CI measured again on an idle machine with every bench took
+       23.6 minutes (README). Reusing trim codes across benches was not done, because benches share no
        results.
      - CI run, README bench times
    * - R7

@@ -26,6 +26,9 @@ bias DAC, buffer and decoder are schematics with estimated wire loads. This is t
 "extracted core" below. Sign-off prints "schematic" for every macro row, because it names a row
 extracted only when every cell of the run has a layout.
 
+The datasheet, doc/datasheet.md, is generated from the same runs and records (`make datasheet`)
+and has every row, the pins and the main curves.
+
 The first table is from the full `signoff run signoff/frovec.toml` of this landing's CI run, over
 the corners tt (1.8 V, 25 C), ss_cold (1.71 V, -40 C, poly and MIM high), ss_hot (1.71 V, 85 C,
 poly and MIM high) and ff_hot (1.89 V, 85 C, poly and MIM low), with 10 mismatch samples a corner
@@ -40,25 +43,35 @@ where the row asks for them.
 | average gain at 2.45 GHz | at least -2 dB | -0.35 dB | ff_hot | extracted core | met |
 | average gain at ff, 1.71 V, 85 C | at least -2 dB | -1.00 dB | ff_hot at 1.71 V | extracted core | met |
 | wake-up | at most 150 ns | 81.2 ns | ss_hot | extracted core | met |
-| power-down current | at most 5 uA | 1.34 uA | ff_hot | extracted core | met |
+| power-down current (clock stopped and at 50 MHz) | at most 5 uA | 3.45 uA | ff_hot, CLK running | extracted core | met |
 | active power | at most 44 mW | 40.6 mW | tt | extracted core | met |
 | IIP3 (stretch) | at least 0 dBm | +0.19 dBm | tt | extracted core | met, gates nothing |
-| model agreement, logic bench and reset, flow | | not built yet | | | pending |
+| model agreement (model RMS phase error against the transistors') | at most 1.5 deg | 0.43 deg | ss_hot | model and extracted core | met |
+| logic bench (every code through the register and decoder, and the model) | 0 failed checks | 0 | | RTL and kit cells in Icarus, model in ngspice | met |
+| reset test | 0 unknown outputs | 0 | | RTL and kit cells in Icarus | met |
+| routing violations of the logic, stock OpenROAD flow | 0 | 0 | | routed logic | met |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.73 ns and 0.22 ns | | routed logic | met |
 
 The project's own rows are met in the same run: headroom of every biased device at least 63 mV
 (ss_hot) and 75.5 mV at ff, 1.71 V, QAF quadrature after QTRIM 89.9 to 90.9 deg with at least 3
 codes free, the least real part of the RF_IN impedance 4.1 ohm and of the output 51.7 ohm from 0.1
-to 10 GHz, balun and QAF gain -5.21 dB, buffer gain -1.34 dB. The planted fault
-iref_switch_tied_on is caught by pd_current. `signoff run signoff/gilbert_core.toml` ends in
+to 10 GHz, balun and QAF gain -5.21 dB, buffer gain -1.34 dB, six of six writes through LOAD
+and TLOAD read back on the whole circuit at every corner, and each DAC group within 1.44% of its
+share. The three planted faults are caught: iref_switch_tied_on by pd_current,
+dac_group_half_width by dac_units (42.8%) and load_takes_pins by the logic bench. `signoff run signoff/gilbert_core.toml` ends in
 SIGNOFF PASS: zero DRC errors in Magic and KLayout, LVS matched, the path phase spread of the
 extracted core 2.78 deg at worst (ss_cold, at most 3 deg), and the planted layout fault
-tail_unit_open_drain caught by LVS. Every open item and its reason is in `signoff/pending`.
+tail_unit_open_drain caught by LVS. `signoff run signoff/frovec.toml` ends in SIGNOFF PASS as
+well. signoff/pending still holds two items outside sign-off: the d_cosim fault of ngspice 45,
+for which the benches run the decoder as kit cells, and the core's path phase spread at three
+crossed corners, which `make crossed` records.
 
 Runs too long for CI are make targets with committed records, all on the extracted core:
 
 | record | run | result |
 |---|---|---|
 | doc/corner_record.rst | `make corners`: trim with 50 mismatch samples (seed 23), function, wake-up and the AC check of its reference, every corner | RMS phase error after trim 4.59 deg at worst (ss_hot), average gain -0.86 dB at worst (ff_hot), 16 of 16 states, wake-up 81.2 ns; no run missed a row |
+| doc/model_record.rst | `make model`: the model bench with 20 mismatch samples a corner, 1000 drawn parts a corner through the production trim, two tones on the model | RMS phase error after trim 4.67 deg at worst (ss_hot), none over 8 deg; agreement 0.43 deg at worst; model IIP3 0.12 dBm at tt against 0.19 dBm on transistors; all from the model except the transistor figures named |
 | doc/crossed_record.rst | `make crossed`: block benches, ports, headroom and trim at ten crossed corners | RMS phase error after trim 4.30 deg at worst, average gain -1.00 dB, headroom 54 mV; the core's path phase spread misses 3 deg at three crossings (5.23 deg at worst) |
 
 ![RMS phase error after trim over 50 mismatch samples](doc/plots/phase_error_histogram.png)
@@ -97,6 +110,7 @@ These targets build and check the rest. `make test` runs the first two itself.
 | `make layout-png` | writes doc/plots/gilbert_core_layout.png from the built GDS |
 | `make corners` | trim bench with 50 mismatch samples, function and wake-up at every corner, about an hour on 8 cores; writes doc/corner_record.rst |
 | `make crossed` | block benches and the trim bench at the crossed corners of benches/crossed_corners.toml; writes doc/crossed_record.rst |
+| `make model` | the model bench with mismatch samples and 1000 drawn parts a corner; writes doc/model_record.rst |
 | `make flow` | the logic (ctrl_regs and the decoder) through the stock OpenROAD flow, slow and fast corners, about 2 minutes |
 | `make datasheet` | writes doc/datasheet.md from the last full sign-off run and the records of make corners and make model |
 | `make datasheet-plots` | writes doc/plots/trim_band.png and doc/plots/wakeup.png from the runs of make corners |
@@ -124,24 +138,25 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 
 ## Time of each bench in CI
 
-Measured in the CI run of this landing on a clean clone on 8 cores, from the files each run
-folder left (`python3 tools/bench_times.py`, which CI prints too). The machine was not idle: three
-other jobs ran beside it (load average 10 to 12), so every run took longer than alone. `make test`
-took 34.6 minutes of wall time, of which the macro's sign-off took 32.9 minutes. A measurement
-on an idle machine has not been made for this landing.
+Measured in the CI run of this landing on a clean clone on 8 idle cores, from the files each run
+folder left (`python3 tools/bench_times.py`, which CI prints too). `make test` took 23.6 minutes
+of wall time, of which the macro's rows took 19.7 minutes and its three planted faults 2.8
+minutes.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| trim | 45 | 273 | 7693 |
-| wakeup | 4 | 761 | 2948 |
-| function | 4 | 682 | 2585 |
-| iip3 | 1 | 616 | 616 |
-| headroom | 5 | 111 | 381 |
-| qaf_qtrim | 4 | 90 | 306 |
-| pd | 1 | 156 | 156 |
-| balun_qaf, out_buffer, ports | 4 each | 6 | 38 |
-| gilbert_phase (gilbert_core's configuration) | 4 | 13 | 45 |
-| planted fault iref_switch_tied_on (pd again) | 1 | 53 | 53 |
+| trim | 45 | 116 | 3625 |
+| function | 4 | 402 | 1551 |
+| wakeup | 4 | 360 | 1422 |
+| pattern | 4 | 221 | 856 |
+| iip3 | 1 | 333 | 333 |
+| pd | 1 | 226 | 226 |
+| model | 4 | 52 | 149 |
+| flow | 1 | 118 | 118 |
+| qaf_qtrim | 4 | 40 | 118 |
+| headroom | 5 | 35 | 104 |
+| balun_qaf, out_buffer, ports, logic | 13 | 4 | 21 |
+| gilbert_phase (gilbert_core's configuration) | 4 | 14 | 52 |
 
 The trim bench finds QTRIM and TRIM by ternary search, which measures 6 or 7 of the 16 TRIM
 codes. `make trim` measures all 16 codes, as the production procedure does. Where the error
