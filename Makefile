@@ -39,9 +39,9 @@ $(DECODER)/phase_decoder_synth.json: rtl/phase_decoder.sv tools/decoder/synth.tc
 $(DECODER)/phase_decoder_cells.spice: $(DECODER)/phase_decoder_synth.json tools/decoder/cells_spice.py
 	$(PYTHON) tools/decoder/cells_spice.py $< $@
 
-$(CTRL_REGS)/ctrl_regs_synth.json: rtl/ctrl_regs.sv tools/ctrl_regs/synth.tcl
+$(CTRL_REGS)/ctrl_regs_synth.json: rtl/ctrl_regs.sv tools/decoder/synth.tcl
 	mkdir -p $(CTRL_REGS)
-	yosys -q -c tools/ctrl_regs/synth.tcl > $(CTRL_REGS)/synth.log
+	TOP=ctrl_regs SYNTH_BUILD=$(CTRL_REGS) yosys -q -c tools/decoder/synth.tcl > $(CTRL_REGS)/synth.log
 
 $(CTRL_REGS)/ctrl_regs_cells.spice: $(CTRL_REGS)/ctrl_regs_synth.json tools/decoder/cells_spice.py
 	$(PYTHON) tools/decoder/cells_spice.py $< $@ --top ctrl_regs
@@ -64,41 +64,41 @@ trim: decoder build/.requirements
 # corner record: trim over mismatch, function and wake-up at every corner, and the AC response
 # of the wake-up states to hold its settled reference against (not in CI)
 # signoff sim exits 1 when a row is missed; the record lists every miss, so make goes on.
+CORNERS_TRIM = signoff sim signoff/frovec.toml trim --corner $(CORNERS) --samples $(CORNER_SAMPLES) --seed $(CORNER_SEED)
+CORNERS_TRANSIENT = signoff sim benches/checks.toml function wakeup settled --corner $(CORNERS)
 corners: decoder layout pex build/.requirements
 	rm -rf build/corners
-	-signoff sim signoff/frovec.toml trim --corner $(CORNERS) --samples $(CORNER_SAMPLES) --seed $(CORNER_SEED) \
-		-j $(JOBS) --out build/corners/trim > build/corners-trim.log
-	-signoff sim benches/checks.toml function wakeup settled --corner $(CORNERS) -j $(JOBS) \
-		--out build/corners/transient > build/corners-transient.log
+	-$(CORNERS_TRIM) -j $(JOBS) --out build/corners/trim > build/corners-trim.log
+	-$(CORNERS_TRANSIENT) -j $(JOBS) --out build/corners/transient > build/corners-transient.log
 	$(PYTHON) -m frovec.corner_record build/corners/trim build/corners/transient \
 		--config signoff/frovec.limits.toml --config signoff/frovec.toml \
-		--command "signoff sim signoff/frovec.toml trim --corner $(CORNERS) --samples $(CORNER_SAMPLES) --seed $(CORNER_SEED)" \
-		--command "signoff sim benches/checks.toml function wakeup settled --corner $(CORNERS)" \
+		--command "$(CORNERS_TRIM)" --command "$(CORNERS_TRANSIENT)" \
 		--output doc/corner_record.rst --plot doc/plots/phase_error_histogram.png
 
 # block benches and the trim bench at the crossed corners of benches/crossed_corners.toml (not in CI)
+CROSSED_RUN = signoff sim benches/crossed_corners.toml qaf_qtrim balun_qaf gilbert_phase out_buffer ports headroom trim \
+	--corner $(CROSSED) --samples 0
 crossed: decoder layout pex
 	rm -rf build/crossed
-	-signoff sim benches/crossed_corners.toml qaf_qtrim balun_qaf gilbert_phase out_buffer ports headroom trim \
-		--corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed > build/crossed.log
-	$(PYTHON) -m frovec.corner_record build/crossed --config signoff/frovec.limits.toml --config signoff/frovec.toml --config benches/crossed_corners.toml \
-		--command "signoff sim benches/crossed_corners.toml qaf_qtrim balun_qaf gilbert_phase out_buffer ports headroom trim --corner $(CROSSED) --samples 0" \
+	-$(CROSSED_RUN) -j $(JOBS) --out build/crossed > build/crossed.log
+	$(PYTHON) -m frovec.corner_record build/crossed --config signoff/frovec.limits.toml --config signoff/frovec.toml \
+		--config benches/crossed_corners.toml --command "$(CROSSED_RUN)" \
 		--title "Crossed corners" --target "make crossed" --output doc/crossed_record.rst
 
 # model record: the model bench at every corner with mismatch samples, the transistor two-tone
 # bench at tt, then the production trim on 1000 drawn parts a corner and two tones on the model
 # (not in CI). signoff sim exits 1 when a row is missed; the record lists every miss.
+MODEL_BENCH = signoff sim signoff/frovec.toml model --corner $(CORNERS) --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED)
+MODEL_IIP3 = signoff sim signoff/frovec.toml iip3 --corner tt
+MODEL_RECORD = python3 -m frovec.model_record build/model/bench --iip3 build/model/iip3 --draws $(MODEL_DRAWS) \
+	--seed $(MODEL_DRAW_SEED)
 model: decoder layout pex build/.requirements build/model/frovec.osdi
 	rm -rf build/model/bench build/model/iip3 build/model/record
-	-signoff sim signoff/frovec.toml model --corner $(CORNERS) --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED) \
-		-j $(JOBS) --out build/model/bench > build/model/bench.log
-	-signoff sim signoff/frovec.toml iip3 --corner tt --out build/model/iip3 > build/model/iip3.log
-	$(PYTHON) -m frovec.model_record build/model/bench --iip3 build/model/iip3 --osdi build/model/frovec.osdi \
-		--draws $(MODEL_DRAWS) --seed $(MODEL_DRAW_SEED) --jobs $(JOBS) --work build/model/record \
+	-$(MODEL_BENCH) -j $(JOBS) --out build/model/bench > build/model/bench.log
+	-$(MODEL_IIP3) --out build/model/iip3 > build/model/iip3.log
+	$(MODEL_RECORD) --osdi build/model/frovec.osdi --jobs $(JOBS) --work build/model/record \
 		--output doc/model_record.rst --plot doc/plots/model_phase_error_histogram.png \
-		--command "signoff sim signoff/frovec.toml model --corner $(CORNERS) --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED)" \
-		--command "signoff sim signoff/frovec.toml iip3 --corner tt" \
-		--command "python3 -m frovec.model_record build/model/bench --iip3 build/model/iip3 --draws $(MODEL_DRAWS) --seed $(MODEL_DRAW_SEED)"
+		--command "$(MODEL_BENCH)" --command "$(MODEL_IIP3)" --command "$(MODEL_RECORD)"
 
 # models/frovec.va for make model; the sign-off bench compiles its own copy into its run folder
 build/model/frovec.osdi: models/frovec.va

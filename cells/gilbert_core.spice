@@ -7,7 +7,7 @@ xpair_ip drain_ip IP tail_i VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=23
 xpair_in drain_in IN tail_i VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 $ matched to the device above
 
 * I neutralisation
-* Oversized against the pair's Cgd on purpose. The extra lead cancels what the cross bleed
+* Oversized against the pair's Cgd on purpose. The extra phase advance cancels what the cross bleed
 * leaves of the quad source pole's lag at low tail current. Larger caps push the 2-unit
 * end ahead, smaller ones leave it behind.
 xneut_ip drain_ip IN sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
@@ -31,7 +31,7 @@ xpair_qp drain_qp QP tail_q VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=23
 xpair_qn drain_qn QN tail_q VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 $ matched to the device above
 
 * Q neutralisation
-* Oversized against the pair's Cgd on purpose. The extra lead cancels what the cross bleed
+* Oversized against the pair's Cgd on purpose. The extra phase advance cancels what the cross bleed
 * leaves of the quad source pole's lag at low tail current. Larger caps push the 2-unit
 * end ahead, smaller ones leave it behind.
 xneut_qp drain_qp QN sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8

@@ -366,7 +366,7 @@ stay as they are.
      - The path phase spread of the extracted core is 3.85 deg at ss_hot_rclow, 5.23 deg at
        ff_hot_rchigh and 4.75 deg at ff_hot_1v71_rchigh, against 3 deg.
      - medium
-     - The neutralisation's lead follows the MIM corner and the quad source's lag follows the
+     - The neutralisation's phase advance follows the MIM corner and the quad source's lag follows the
        devices, so they part when the corners cross. Most of the fast-corner spread is at 2
        units, which no state uses. Open. The trim bench at those corners gives 4.30, 3.28 and
        3.72 deg of RMS phase error after trim, within 8 deg.

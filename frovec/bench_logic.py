@@ -138,15 +138,10 @@ def model_view(folder, rows):
     for start in range(0, len(nodes), 30):
         session.command("save " + " ".join(nodes[start:start + 30]))
     session.command(f"ac lin 1 {CENTRE_HZ} {CENTRE_HZ}")
-    path = folder / "model_ac.raw"
-    path.unlink(missing_ok=True)
-    session.command(f"write {path}")
+    plot = session.raw("model_ac")
     session.close()
-
-    plots = rawfile.read(path)
-    if len(plots) != 1 or not np.allclose(plots[0].scale.real, [CENTRE_HZ], rtol=1e-9):
-        raise SimulationError(f"{path} does not hold one AC point at {CENTRE_HZ:g} Hz")
-    plot = plots[0]
+    if not np.allclose(plot.scale.real, [CENTRE_HZ], rtol=1e-9):
+        raise SimulationError(f"the model's AC run did not hold one point at {CENTRE_HZ:g} Hz")
     return {label: complex((plot[f"v(outp{number})"] - plot[f"v(outn{number})"])[0] / plot[f"v(rf{number})"][0])
             for number, label in enumerate(rows)}
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import phase, rawfile, trim
+from . import phase, trim
 from .macro import CENTRE_HZ, QTRIM_MID, MacroAC, deck as macro_deck
 from .model_blocks import steering, use_circuit
 from .ngspice import SimulationError
@@ -186,14 +186,9 @@ class ModelArray:
     def _run(self, frequencies, keys):
         frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         self.session.command(f"ac lin {len(frequencies)} {frequencies[0]} {frequencies[-1]}")
-        path = self.session.folder / "model_ac.raw"
-        path.unlink(missing_ok=True)
-        self.session.command(f"write {path}")
+        # the outputs were saved in groups, because ngspice cuts long command lines
+        plot = self.session.raw("model_ac")
         self.session.command("destroy all")
-        plots = rawfile.read(path)
-        if len(plots) != 1:
-            raise SimulationError(f"{path}: expected one plot, found {len(plots)}")
-        plot = plots[0]
         if not np.allclose(plot.scale.real, frequencies, rtol=1e-9):
             raise SimulationError("the model's AC sweep ran at other frequencies than asked")
         return {key: plot[f"v({self.outputs[key][0]})"] - plot[f"v({self.outputs[key][1]})"] for key in keys}

@@ -228,7 +228,7 @@ def write(output, plot, commands, runs, spreads, results, linearity, reference_i
               "parameter by a normal combination of the samples' deviations from their mean, so parameters that",
               "moved together in the samples move together in the draws, at the corner and at the trim conditions",
               "alike. Gains, currents and capacitances move by a factor exp(d), d from the samples' relative spread,",
-              "and the shape, lead, leak and load coefficients by their absolute spread.", ""]
+              "and the shape, phase advance, leak and load coefficients by their absolute spread.", ""]
     counts = sorted({(spreads[corner][0], spreads[corner][1]) for corner in CORNERS})
     if counts == [(spreads["tt"][0], True)]:
         lines += [f"Each corner has {spreads['tt'][0]} samples of its own.", ""]

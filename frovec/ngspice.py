@@ -75,11 +75,11 @@ class Session:
             self.command(setting)
         self.command(f"source {deck}")
 
-    def raw(self, name, vectors):
-        """Write the current plot's vectors to a raw file in the run folder and read it back."""
+    def raw(self, name, vectors=()):
+        """Write the current plot's vectors (every saved one if none are named) to a raw file in the run folder and read it back."""
         path = self.folder / f"{name}.raw"
         path.unlink(missing_ok=True)
-        self.command(f"write {path} {' '.join(vectors)}")
+        self.command(" ".join(["write", str(path), *vectors]))
         plots = rawfile.read(path)
         if len(plots) != 1:
             raise SimulationError(f"{path}: expected one plot, found {len(plots)}")

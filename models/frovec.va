@@ -65,7 +65,7 @@ module frovec_model(rf_in, outp, outn, st0, st1, st2, st3, st4, si, sib, sq, sqb
     parameter real c_in_q0 = 277.6e-15, c_in_q1 = -556.3e-18, c_in_q2 = -58.83e-15;
     parameter real g_in_q0 = 368.9e-6, g_in_q1 = -1.181e-3, g_in_q2 = 752.1e-6;
 
-    // VGA paths: pair gm, quad source pole, lead, and the leak of a path with no current
+    // VGA paths: pair gm, quad source pole, phase advance, and the leak of a path with no current
     parameter real gm_full_i = 6.015e-3 from [0:inf);
     parameter real power_i = 0.859;
     parameter real bend_i = -0.1855 from (-1:inf);

@@ -212,8 +212,8 @@ at ss_hot, and 1.94 deg and 8.54 dB at tt (sign-off's decks of those corners rer
 that drawing's merged netlist in place of the present one).
 
 With 48 um cascode units, tried for headroom and given up for their gate load, the extracted
-spread at ss_hot became 3.02 deg. The lag at 4 and 5 units sets the spread at ss_hot, the lead
-at 2 units sets it at ss_cold, and the neutralising caps move the two ends against each other
+spread at ss_hot became 3.02 deg. The lag at 4 and 5 units sets the spread at ss_hot, the phase
+advance at 2 units sets it at ss_cold, and the neutralising caps move the two ends against each other
 (extracted, 8.25 um MIMs gave 3.32 deg at ss_hot and 3.69 deg at ss_cold, 8.0 um 2.64 and
 3.02 deg). With the low-VT cascodes, 7.9 um MIMs gave 3.03 deg at ss_cold, and 7.8 um gives the
 present figures (signoff run and signoff sim of the gilbert_phase bench on

@@ -41,7 +41,7 @@ load the four QAF outputs with a C and a G that are quadratic in the path's shar
 path because each input also sees the other path through the shared load.
 
 A path's transconductance is ``gm_full x^power (1 + bend x) / (1 + bend)``, lagged by the
-quad source pole ``tau_quad / sqrt(x)`` and led by ``lead``. The square root is what the block
+quad source pole ``tau_quad / sqrt(x)`` and advanced by the parameter ``lead``. The square root is what the block
 runs show: the lag against full current grows as 1/sqrt(x) within 0.15 deg from 3 to 16 units,
 where a cubic in x missed by 0.9 deg at 3 units. A path with no current keeps a leak of
 ``g_leak`` and ``c_leak``, the coupling through Cgd and the neutralising caps, about 5% of an

@@ -92,9 +92,9 @@ sources at 1.35 V and loaded the core with a copy of the load (l 2.2 um), so its
 from these. The first cut's core is in the table as run in the new bench, with the same version
 of the other blocks.
 
-On the crossed corners the 2-unit point moves with the MIM corner, because the lead comes from
-a MIM cap while the lag it balances comes from transistor capacitance and gm. Fast transistors
-with high poly and MIM lead at 2 units, slow ones with low poly and MIM lag at 3 and 4 units
+On the crossed corners the 2-unit point moves with the MIM corner, because the phase advance
+comes from a MIM cap while the lag it balances comes from transistor capacitance and gm. Fast transistors
+with high poly and MIM are ahead at 2 units, slow ones with low poly and MIM lag at 3 and 4 units
 (gilbert_phase bench, drawn core extracted, last ``make crossed`` run):
 
 =====================================  ======  ===========================  =========

@@ -1,19 +1,20 @@
-# Phase decoder to sky130_fd_sc_hd cells, run from the project root
+# Logic to sky130_fd_sc_hd cells, run from the project root: TOP names the module in rtl/
 yosys -import
 
-set out_dir [expr {[info exists ::env(DECODER_BUILD)] ? $::env(DECODER_BUILD) : "build/decoder"}]
+set top [expr {[info exists ::env(TOP)] ? $::env(TOP) : "phase_decoder"}]
+set out_dir [expr {[info exists ::env(SYNTH_BUILD)] ? $::env(SYNTH_BUILD) : "build/decoder"}]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 file mkdir $out_dir
 
 read_liberty -lib $liberty
-# A_SPLIT in the environment overrides the RTL's own value
-if {[info exists ::env(A_SPLIT)] && $::env(A_SPLIT) ne ""} {
-    read_slang -G A_SPLIT=$::env(A_SPLIT) rtl/phase_decoder.sv
+# A_SPLIT in the environment overrides the decoder's own value
+if {$top eq "phase_decoder" && [info exists ::env(A_SPLIT)] && $::env(A_SPLIT) ne ""} {
+    read_slang -G A_SPLIT=$::env(A_SPLIT) rtl/$top.sv
 } else {
-    read_slang rtl/phase_decoder.sv
+    read_slang rtl/$top.sv
 }
-hierarchy -check -top phase_decoder
-synth -flatten -top phase_decoder
+hierarchy -check -top $top
+synth -flatten -top $top
 
 # Map to the kit, leaving out the low-power isolation cells
 dfflibmap -liberty $liberty
@@ -28,5 +29,5 @@ opt_clean -purge
 
 stat -liberty $liberty
 check -assert
-write_json $out_dir/phase_decoder_synth.json
-write_verilog -noattr $out_dir/phase_decoder_synth.v
+write_json $out_dir/${top}_synth.json
+write_verilog -noattr $out_dir/${top}_synth.v
