@@ -141,7 +141,8 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 Measured in the CI run of this landing on a clean clone on 8 idle cores, from the files each run
 folder left (`python3 tools/bench_times.py`, which CI prints too). `make test` took 23.6 minutes
 of wall time, of which the macro's rows took 19.7 minutes and its three planted faults 2.8
-minutes.
+minutes. A second CI run on a clean clone after the clean-up commit that followed took 24.4
+minutes and gave the same figures (one differs in its sixth digit).
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
