@@ -10,6 +10,7 @@ frovec function: 16 phase states at 2.45 GHz, decoder as kit cells in the run
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/decoder/phase_decoder_cells.spice
 .include common/fixture.spice
+.include logic/host.spice
 
 .param vdd=1.8
 .param tstart=100n
@@ -18,6 +19,7 @@ frovec function: 16 phase states at 2.45 GHz, decoder as kit cells in the run
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvddref vddref 0 {vdd}
+vvddhost vddhost 0 {vdd}
 xmirror iref vdd vddref iref_mirror
 
 * 2.45 GHz tone, 10 mV peak, through 50 ohm
@@ -26,21 +28,36 @@ rsource src rf_in 50
 xload outp outn macro_load
 
 * phase state counts up every 50 ns from 100 ns
-vphase0 phase0 0 pulse(0 {vdd} {tstart+tstate} 100p 100p {tstate-100p} {2*tstate})
-vphase1 phase1 0 pulse(0 {vdd} {tstart+2*tstate} 100p 100p {2*tstate-100p} {4*tstate})
-vphase2 phase2 0 pulse(0 {vdd} {tstart+4*tstate} 100p 100p {4*tstate-100p} {8*tstate})
-vphase3 phase3 0 pulse(0 {vdd} {tstart+8*tstate} 100p 100p {8*tstate-100p} {16*tstate})
+vh_phase0 h_phase0 0 pulse(0 {vdd} {tstart+tstate} 100p 100p {tstate-100p} {2*tstate})
+vh_phase1 h_phase1 0 pulse(0 {vdd} {tstart+2*tstate} 100p 100p {2*tstate-100p} {4*tstate})
+vh_phase2 h_phase2 0 pulse(0 {vdd} {tstart+4*tstate} 100p 100p {4*tstate-100p} {8*tstate})
+vh_phase3 h_phase3 0 pulse(0 {vdd} {tstart+8*tstate} 100p 100p {8*tstate-100p} {16*tstate})
 
 * TRIM 0, QTRIM mid-scale, enabled
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vqtrim0 qtrim0 0 0
-vqtrim1 qtrim1 0 0
-vqtrim2 qtrim2 0 0
-vqtrim3 qtrim3 0 {vdd}
-ven en 0 {vdd}
+vh_trim0 h_trim0 0 0
+vh_trim1 h_trim1 0 0
+vh_trim2 h_trim2 0 0
+vh_trim3 h_trim3 0 0
+vh_qtrim0 h_qtrim0 0 0
+vh_qtrim1 h_qtrim1 0 0
+vh_qtrim2 h_qtrim2 0 0
+vh_qtrim3 h_qtrim3 0 {vdd}
+vh_en h_en 0 {vdd}
+
+* control pins through the host's kit buffers
+xdrive_phase0 h_phase0 phase0 vddhost host_driver
+xdrive_phase1 h_phase1 phase1 vddhost host_driver
+xdrive_phase2 h_phase2 phase2 vddhost host_driver
+xdrive_phase3 h_phase3 phase3 vddhost host_driver
+xdrive_trim0 h_trim0 trim0 vddhost host_driver
+xdrive_trim1 h_trim1 trim1 vddhost host_driver
+xdrive_trim2 h_trim2 trim2 vddhost host_driver
+xdrive_trim3 h_trim3 trim3 vddhost host_driver
+xdrive_qtrim0 h_qtrim0 qtrim0 vddhost host_driver
+xdrive_qtrim1 h_qtrim1 qtrim1 vddhost host_driver
+xdrive_qtrim2 h_qtrim2 qtrim2 vddhost host_driver
+xdrive_qtrim3 h_qtrim3 qtrim3 vddhost host_driver
+xdrive_en h_en en vddhost host_driver
 
 xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
 + qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec_core

@@ -42,6 +42,22 @@ def agreement(errors):
     return differences, max(differences.values())
 
 
+def state_agreement(model_response, transistor_response):
+    """Model minus transistor phase of states 1 to 15 relative to state 0, in degrees: the RMS over the
+    states at the worst frequency, and the least and greatest difference of any state and frequency."""
+    difference = phase.wrap180(phase.relative_phase(model_response) - phase.relative_phase(transistor_response))[1:]
+    if not np.all(np.isfinite(difference)):
+        raise ValueError("a state's phase difference is not finite")
+    rms = np.sqrt(np.mean(difference ** 2, axis=0))
+    return float(rms.max()), float(difference.min()), float(difference.max())
+
+
+def chain_states(chain, qtrim, trim_code, frequencies):
+    """The 16 states on the block chain the model was fitted from, with the decoder's outputs for each."""
+    return np.array([chain.state_response(model.decode(state, trim_code, qtrim), frequencies)
+                     for state in range(phase.STATES)])
+
+
 def compare(macro, array, qtrim, trim_code):
     macro.set(qtrim=qtrim, trim=trim_code)
     transistors, beside = macro.both(BAND_HZ)
@@ -85,6 +101,19 @@ def main():
         figures[f"model_error_{label}_deg"] = model_error
         figures[f"transistor_gain_{label}_db"] = phase.gain_figures(transistors[:, centre:centre + 1])[0]
         figures[f"model_gain_{label}_db"] = phase.gain_figures(beside[:, centre:centre + 1])[0]
+
+    # The block chain is the instance the model was fitted from, mismatch draw included, so the
+    # model is held against it state by state. The macro above is a second draw of the same part.
+    chain.supply(corner.vdd)
+    chain.temperature(corner.temp)
+    worst = (0.0, 0.0, 0.0)
+    for label, (qtrim_code, code) in (("untrimmed", (QTRIM_MID, 0)), ("trimmed", (qtrim, trim_code))):
+        on_chain = chain_states(chain, qtrim_code, code, BAND_HZ)
+        rms, low, high = state_agreement(array.sweep(qtrim_code, code, BAND_HZ), on_chain)
+        figures[f"chain_error_{label}_deg"] = phase.worst_rms_phase_error(on_chain, BAND_HZ)[0]
+        figures[f"state_agreement_{label}_deg"] = rms
+        worst = (max(worst[0], rms), min(worst[1], low), max(worst[2], high))
+    figures["state_agreement_deg"], figures["state_difference_min_deg"], figures["state_difference_max_deg"] = worst
     session.close()
 
     differences, figures["agreement_deg"] = agreement(errors)

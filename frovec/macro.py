@@ -16,7 +16,7 @@ CENTRE_HZ = 2.45e9
 QTRIM_MID = 8
 BUSES = {"phase": 4, "trim": 4, "qtrim": 4}
 LEVEL_FILES = ["cells/vga.spice", "cells/frovec_core.spice", "build/decoder/phase_decoder_cells.spice",
-               "benches/common/fixture.spice"]
+               "benches/common/fixture.spice", "benches/logic/host.spice"]
 
 
 def kit_cells():
@@ -24,17 +24,18 @@ def kit_cells():
 
 
 def deck(header, netlist, vdd):
-    """The AC bench: 50 ohm source, IREF mirror from VDD, 1 kohm || 200 fF load, every control pin from a source."""
+    """The AC bench: 50 ohm source, IREF mirror from VDD, 1 kohm || 200 fF load, control pins through host buffers."""
     includes = [header, netlist, *(ROOT / name for name in LEVEL_FILES), kit_cells()]
     for path in includes:
         if not Path(path).is_file():
             raise SimulationError(f"missing deck input {path}")
     pins = [f"{bus}{bit}" for bus, width in BUSES.items() for bit in range(width)] + ["en"]
     lines = ["* frovec macro, AC", *(f'.include "{path}"' for path in includes),
-             f"vvdd vdd 0 dc {vdd}", f"vvddref vddref 0 dc {vdd}",
+             f"vvdd vdd 0 dc {vdd}", f"vvddref vddref 0 dc {vdd}", f"vvddhost vddhost 0 dc {vdd}",
              "vrf src 0 dc 0 ac 1", "rsource src rf_in 50",
              "xmirror iref vdd vddref iref_mirror", "xload outp outn macro_load"]
-    lines += [f"v{pin} {pin} 0 dc 0" for pin in pins]
+    lines += [f"v{pin} h_{pin} 0 dc 0" for pin in pins]
+    lines += [f"xdrive_{pin} h_{pin} {pin} vddhost host_driver" for pin in pins]
     lines.append(f"xdut rf_in outp outn iref {' '.join(pins)} vdd 0 frovec_core")
     return "\n".join(lines + [".end", ""])
 
@@ -73,6 +74,7 @@ class MacroAC:
         self.vdd = float(vdd)
         self.session.command(f"alter vvdd dc={self.vdd}")
         self.session.command(f"alter vvddref dc={self.vdd}")
+        self.session.command(f"alter vvddhost dc={self.vdd}")
         self.set(**self.codes)
 
     def temperature(self, celsius):

@@ -136,9 +136,25 @@ class BlockChain:
         for pin in CONTROLS:
             self._drive(pin, levels[pin])
 
+    def drive(self, levels):
+        """Decoder outputs from one level per pin, as frovec.model.decode gives them; ENB follows ENA."""
+        levels = {**levels, "enb": 1 - levels["ena"]}
+        self.use()
+        for pin in CONTROLS:
+            self._drive(pin, levels[pin])
+
+    def state_response(self, levels, frequencies):
+        """V(OUTP, OUTN) / V(RF_IN) with the decoder outputs of one phase state and code set."""
+        self.drive(levels)
+        value = self._sweep(frequencies)
+        return value["out"] / value["rf"]
+
     def ac(self, setting, frequencies):
-        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         self.set(setting)
+        return self._sweep(frequencies)
+
+    def _sweep(self, frequencies):
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
         use_circuit(self.session, TITLE)
         self.session.command(f"ac lin {len(frequencies)} {frequencies[0]} {frequencies[-1]}")
         self.runs += 1

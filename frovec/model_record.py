@@ -195,17 +195,23 @@ def write(output, plot, commands, runs, spreads, results, linearity, reference_i
     lines += ["Failures", "--------", ""]
     failed = [run for run in runs if run.errors]
     missed = [run for run in runs if run.sample is None and run.figures.get("agreement_deg", 0.0) > AGREEMENT_DEG]
-    if failed or missed:
-        lines += ["Runs that printed an error or no figure, and nominal runs that missed the model agreement row:", ""]
+    apart = [run for run in runs if not run.errors and run.figures.get("state_agreement_deg", math.inf) > AGREEMENT_DEG]
+    if failed or missed or apart:
+        lines += ["Runs that printed an error or no figure, nominal runs that missed the model agreement row, and",
+                  "runs whose state-by-state agreement (below) is over 1.5 deg or was not printed:", ""]
         body = [(run.corner, "nominal" if run.sample is None else str(run.sample), "; ".join(run.errors)) for run in failed]
         body += [(run.corner, "nominal", f"agreement {run.figures['agreement_deg']:.2f} deg against at most "
                   f"{AGREEMENT_DEG:g}") for run in missed]
+        body += [(run.corner, "nominal" if run.sample is None else str(run.sample),
+                  f"state-by-state agreement {run.figures.get('state_agreement_deg', math.nan):.2f} deg against at most "
+                  f"{AGREEMENT_DEG:g}") for run in apart]
         lines += table(("corner", "sample", "what failed"), body)
     else:
-        lines += ["Every run printed its figures, and every nominal run met the model agreement row.", ""]
+        lines += ["Every run printed its figures, every nominal run met the model agreement row, and every run's",
+                  f"state-by-state agreement is within {AGREEMENT_DEG:g} deg.", ""]
     lines += ["In a mismatch sample the block runs and the macro are separate instances with their own draws, so the",
-              "sample's agreement figure compares two different parts and is not judged. Its fit serves only to",
-              "size the draws below.", ""]
+              "sample's agreement figure against the macro compares two different parts and is not judged. The",
+              "state-by-state agreement is taken on the block runs' own instance and is judged in every run.", ""]
 
     lines += ["Fit and agreement", "-----------------", "",
               "Each corner's nominal bench run fits the model from its block runs and compares it with the",
@@ -221,6 +227,27 @@ def write(output, plot, commands, runs, spreads, results, linearity, reference_i
                      f"{figures.get('dac_sum_error_pct', math.nan):.2f}"))
     lines += table(("corner", "QTRIM", "TRIM", "transistors (deg)", "model (deg)", "agreement (deg)",
                     "DAC sum error (%)"), body)
+
+    lines += ["State by state", "--------------", "",
+              "Each run, nominal or mismatch sample, also sweeps the 16 states on the block chain that its model was",
+              "fitted from, the same instance with the same mismatch draw, at TRIM 0 and QTRIM 8 and at the model's",
+              "trim codes. The difference is the model's phase of each state relative to state 0 minus the",
+              "transistors', for states 1 to 15 from 2.40 to 2.50 GHz. RMS is over the states at the worst frequency",
+              "and code set, and the band is the least and greatest difference of any state, frequency and code set.", ""]
+    body = []
+    for corner in CORNERS:
+        figures = nominal[corner].figures
+        sampled = [run.figures for run in runs if run.corner == corner and run.sample is not None and not run.errors]
+        rms = [sample.get("state_agreement_deg", math.nan) for sample in sampled]
+        body.append((corner, f"{figures.get('state_agreement_deg', math.nan):.2f}",
+                     f"{figures.get('state_difference_min_deg', math.nan):+.2f} to "
+                     f"{figures.get('state_difference_max_deg', math.nan):+.2f}",
+                     f"{len(sampled)}", f"{max(rms, default=math.nan):.2f}",
+                     f"{min((sample.get('state_difference_min_deg', math.nan) for sample in sampled), default=math.nan):+.2f} to "
+                     f"{max((sample.get('state_difference_max_deg', math.nan) for sample in sampled), default=math.nan):+.2f}",
+                     f"{sum(1 for value in rms if not value <= AGREEMENT_DEG)}"))
+    lines += table(("corner", "nominal RMS (deg)", "nominal band (deg)", "samples", "worst sample RMS (deg)",
+                    "sample band (deg)", f"over {AGREEMENT_DEG:g} deg"), body)
 
     lines += ["Mismatch draws", "--------------", "",
               "The draw sizes come from the model bench's mismatch samples, each a block run with its own mismatch",

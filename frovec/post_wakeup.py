@@ -34,11 +34,15 @@ def rising_edge(times, enable, after, vdd):
     return times[later[0]]
 
 
-def wakeup(times, output, source, start):
-    """Seconds from start to the end of the last cycle outside the window around the settled response."""
-    settled = ratio(times, output, source, start + SETTLED_FROM, start + SETTLED_TO)
+def wakeup(times, output, source, start, settled_from=SETTLED_FROM, settled_to=SETTLED_TO):
+    """Seconds from start to the end of the last cycle outside the window around the settled response.
+
+    The settled response is taken from settled_from to settled_to after start, and cycles are
+    checked up to settled_from, so a result that reaches settled_from is a lower bound.
+    """
+    settled = ratio(times, output, source, start + settled_from, start + settled_to)
     last_bad = start
-    for begin, value in tone.cycles(times, output, FREQUENCY, start, start + SETTLED_FROM):
+    for begin, value in tone.cycles(times, output, FREQUENCY, start, start + settled_from):
         chosen = tone.window(times, begin, begin + 1 / FREQUENCY)
         response = value / tone.phasor(times[chosen], source[chosen], FREQUENCY)
         if abs(response) == 0:

@@ -259,3 +259,28 @@ def test_dac_unit_error_fails_without_group_currents():
         model_fit.dac_unit_error_pct({"i_group0": 10e-6})
     with pytest.raises(model_fit.FitError):
         model_fit.dac_unit_error_pct({f"i_group{index}": float("nan") for index in range(5)})
+
+
+def ideal_states(columns=2):
+    return np.exp(1j * np.radians(22.5 * np.arange(16)))[:, None] * np.ones((1, columns))
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_state_agreement_takes_each_state_against_state_0(worse):
+    from frovec.bench_model import state_agreement
+    transistors = ideal_states()
+    rotation = np.zeros((16, 2))
+    rotation[5, worse], rotation[9, worse] = 2.0, -1.0
+    rotation[5, 1 - worse] = 0.5
+    # a rotation of every state alike is no disagreement
+    model = transistors * np.exp(1j * np.radians(rotation + 37.0))
+    rms, low, high = state_agreement(model, transistors)
+    assert np.isclose(rms, np.sqrt(5.0 / 15.0))
+    assert np.isclose(low, -1.0) and np.isclose(high, 2.0)
+
+
+def test_state_agreement_fails_on_a_missing_state():
+    from frovec.bench_model import state_agreement
+    transistors = ideal_states()
+    with pytest.raises(ValueError):
+        state_agreement(transistors[:15], transistors[:15])

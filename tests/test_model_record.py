@@ -73,13 +73,18 @@ def write_run(root, name, figures, fit):
         (folder / "model_fit.json").write_text(fit)
 
 
-def run_tree(root, samples=3, garbled=None, corners=("tt",)):
+def run_tree(root, samples=3, garbled=None, corners=("tt",), state_agreement=(0.4, 0.9, 0.6)):
     fit = json.dumps(SAMPLES[0])
     for corner in model_record.CORNERS:
-        write_run(root, corner, {"agreement_deg": 0.1}, garbled if corner == "ss_hot" and garbled else fit)
+        write_run(root, corner, {"agreement_deg": 0.1, "state_agreement_deg": 0.3, "state_difference_min_deg": -0.5,
+                                 "state_difference_max_deg": 0.7},
+                  garbled if corner == "ss_hot" and garbled else fit)
     for corner in corners:
         for sample in range(samples):
-            write_run(root, f"{corner}_sample_{sample + 1}", {"agreement_deg": 0.2}, json.dumps(SAMPLES[sample % 3]))
+            rms = state_agreement[sample % len(state_agreement)]
+            write_run(root, f"{corner}_sample_{sample + 1}",
+                      {"agreement_deg": 0.2, "state_agreement_deg": rms, "state_difference_min_deg": -rms,
+                       "state_difference_max_deg": 2 * rms}, json.dumps(SAMPLES[sample % 3]))
 
 
 def test_runs_are_read_per_corner_and_sample(tmp_path):
@@ -127,6 +132,25 @@ def test_record_gives_the_worst_part_in_either_order(tmp_path, order):
     output = tmp_path / "record.rst"
     model_record.write(output, tmp_path / "plot.png", ["make model"], runs, spreads, results, linearity, -0.8, 4, 11)
     text = output.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("ss_cold ") and "to" in line)
+    draws = text[text.index("Mismatch draws"):]
+    row = next(line for line in draws.splitlines() if line.startswith("ss_cold ") and "to" in line)
     assert row.split()[4] == "8.30" and row.split()[5] == "1"
     assert "-0.80 dBm" in text
+
+
+@pytest.mark.parametrize("agreements", [(0.4, 1.7, 0.6), (1.7, 0.6, 0.4)])
+def test_record_gives_the_worst_state_agreement_and_lists_the_miss(tmp_path, agreements):
+    run_tree(tmp_path, state_agreement=agreements)
+    runs, _, samples = model_record.load_runs(tmp_path)
+    spreads = {corner: (3, corner == "tt", *model_record.spread(samples[corner])) for corner in model_record.CORNERS}
+    results = {corner: np.column_stack([np.full(4, 2.0), np.full(4, 5.0), np.full(4, 7), np.zeros(4)])
+               for corner in model_record.CORNERS}
+    linearity = {corner: np.linspace(-1.0, 0.5, 16) for corner in model_record.CORNERS}
+    output = tmp_path / "record.rst"
+    model_record.write(output, tmp_path / "plot.png", ["make model"], runs, spreads, results, linearity, None, 4, 11)
+    text = output.read_text()
+    section = text[text.index("State by state"):text.index("Mismatch draws")]
+    row = next(line for line in section.splitlines() if line.startswith("tt "))
+    assert row.split()[1] == "0.30" and row.split()[6] == "1.70" and row.split()[-1] == "1"
+    assert "-1.70 to +3.40" in row
+    assert "state-by-state agreement 1.70 deg" in text

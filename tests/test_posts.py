@@ -29,6 +29,51 @@ def test_function_recovers_each_state_and_the_worst_power():
     assert np.isclose(powers.max(), 0.045, rtol=1e-3) and np.argmax(powers) == 6
 
 
+def function_run(phase_off=None, gain_off=None, common=None):
+    """The function deck's 16 states; phase_off and gain_off map a state to (degrees or dB, seconds after its change)."""
+    times = np.arange(0, 900e-9, 20e-12)
+    source = 0.01 * np.cos(2 * np.pi * FREQUENCY * times)
+    state = np.clip(((times - 100e-9) // 50e-9).astype(int), 0, 15)
+    since = times - (100e-9 + 50e-9 * state)
+    angles = np.radians(22.5 * state)
+    gains = np.ones_like(times)
+    for target, (degrees, seconds) in (phase_off or {}).items():
+        angles += np.radians(degrees) * ((state == target) & (since < seconds))
+    for target, (decibels, seconds) in (gain_off or {}).items():
+        gains *= np.where((state == target) & (since < seconds), 10 ** (decibels / 20), 1.0)
+    output = 0.01 * gains * np.cos(2 * np.pi * FREQUENCY * times + angles)
+    middle = np.zeros_like(times) if common is None else common[state]
+    return transient(times, **{"v(outp)": middle + output / 2, "v(outn)": middle - output / 2, "v(rf_in)": source,
+                               "i(vvdd)": -0.02 * np.ones_like(times)})
+
+
+@pytest.mark.parametrize("slow, fast", [(5, 9), (9, 5)])
+def test_state_settling_picks_the_slowest_change(slow, fast):
+    plot = function_run(phase_off={slow: (10.0, 20e-9)}, gain_off={fast: (1.0, 12e-9)})
+    changes = post_function.settling(plot)
+    assert 19.5 < changes[slow][0] * 1e9 < 20.9 and changes[slow][1]
+    assert 11.5 < changes[fast][0] * 1e9 < 12.9 and changes[fast][1]
+    assert all(changes[state][0] == 0 for state in changes if state not in (slow, fast))
+    state, seconds, resolved = post_function.slowest_change(changes)
+    assert state == slow and resolved and np.isclose(seconds, changes[slow][0])
+
+
+def test_state_settling_within_the_tolerance_counts_as_settled():
+    plot = function_run(phase_off={3: (4.0, 30e-9)}, gain_off={3: (0.4, 30e-9)})
+    assert post_function.settling(plot)[3][0] == 0
+
+
+def test_state_settling_past_the_reference_window_is_a_lower_bound():
+    plot = function_run(phase_off={7: (10.0, 45e-9)})
+    seconds, resolved = post_function.settling(plot)[7]
+    assert not resolved and seconds > 40e-9
+
+
+def test_output_common_mode_of_each_state():
+    levels = 0.6 + 0.01 * np.arange(16)
+    assert np.allclose(post_function.common_mode(function_run(common=levels)), levels, atol=1e-6)
+
+
 def test_function_fails_on_a_short_run():
     times = np.arange(0, 500e-9, 20e-12)
     zeros = np.zeros_like(times)
