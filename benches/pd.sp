@@ -1,4 +1,4 @@
-frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as kit cells on VDD
+frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as kit cells on VDD, with the differential load alone and with a next stage biased at 0.75 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/balun.spice
 .include ../cells/qaf.spice
@@ -25,6 +25,14 @@ xmirror iref vdd vddref iref_mirror
 vrf src 0 dc 0 sin(0 10m 2.45g)
 rsource src rf_in 50
 xload outp outn macro_load
+
+* next stage's input bias
+* The transient runs twice, first with these resistors altered to 1 Tohm, which leaves the
+* differential load alone, then at 10 kohm, where an output driven anywhere but 0.75 V in
+* power-down draws current from vnext.
+vnext nextbias 0 0.75
+rnextp outp nextbias 10k
+rnextn outn nextbias 10k
 
 * Reset is held to 70 ns with EN_IN high, so RST_N alone must power the macro down.
 * EN_IN falls at 60 ns. Two clock cycles then load state 3, TRIM +7 and QTRIM 8, which
@@ -73,30 +81,55 @@ xdut rf_in outp outn iref clk rst_n load tload phase0 phase1 phase2 phase3 trim0
 
 .control
 set num_threads=1
-save i(vvdd) v(xdut.phase_q0) v(xdut.phase_q1) v(xdut.trim_q2) v(xdut.qtrim_q3) v(xdut.en_q)
-tran 50p 380n 0 50p
-meas tran idd_reset avg i(vvdd) from=20n to=60n
-meas tran idd_written avg i(vvdd) from=160n to=260n
-meas tran idd_clocked avg i(vvdd) from=280n to=380n
-* the written state must have reached the decoder, and EN must be low in both windows
-meas tran phase_q0 find v(xdut.phase_q0) at=160n
-meas tran phase_q1 find v(xdut.phase_q1) at=160n
-meas tran trim_q2 find v(xdut.trim_q2) at=160n
-meas tran qtrim_q3 find v(xdut.qtrim_q3) at=160n
-meas tran en_reset max v(xdut.en_q) from=20n to=60n
-meas tran en_written max v(xdut.en_q) from=160n to=380n
-meas tran phase_q0_clocked find v(xdut.phase_q0) at=380n
-let written = phase_q0 gt 0.9 and phase_q1 gt 0.9 and trim_q2 gt 0.9 and qtrim_q3 gt 0.9 and en_reset lt 0.9 and en_written lt 0.9 and phase_q0_clocked gt 0.9
-let idd_reset_ua = -idd_reset * 1e6
-let idd_written_ua = -idd_written * 1e6
-let idd_clocked_ua = -idd_clocked * 1e6
-compose idd_all values $&idd_reset_ua $&idd_written_ua $&idd_clocked_ua
-let idd_worst_ua = vecmax(idd_all)
-echo "held in reset: $&idd_reset_ua uA; state 3, TRIM +7 written with EN low: $&idd_written_ua uA; the same with CLK at 50 MHz: $&idd_clocked_ua uA"
-if written
-  echo "idd_ua = $&idd_worst_ua"
+save i(vvdd) i(vnext) v(outp) v(outn) v(xdut.phase_q0) v(xdut.phase_q1) v(xdut.trim_q2) v(xdut.qtrim_q3) v(xdut.en_q)
+set worst_ua = 0
+set complete_both = 1
+
+* Each pass is a new plot, so a measure that fails leaves no value of the other pass behind,
+* and complete stays 0 unless every measure and check of the pass ran.
+foreach rnext 1e12 10k
+  alter rnextp resistance = $rnext
+  alter rnextn resistance = $rnext
+  tran 50p 380n 0 50p
+  let complete = 0
+  meas tran idd_reset avg i(vvdd) from=20n to=60n
+  meas tran idd_written avg i(vvdd) from=160n to=260n
+  meas tran idd_clocked avg i(vvdd) from=280n to=380n
+  meas tran inext_reset avg i(vnext) from=20n to=60n
+  meas tran inext_written avg i(vnext) from=160n to=260n
+  meas tran inext_clocked avg i(vnext) from=280n to=380n
+  meas tran outp_level avg v(outp) from=160n to=260n
+  meas tran outn_level avg v(outn) from=160n to=260n
+
+  * the written state must have reached the decoder, and EN must be low in every window
+  meas tran phase_q0 find v(xdut.phase_q0) at=160n
+  meas tran phase_q1 find v(xdut.phase_q1) at=160n
+  meas tran trim_q2 find v(xdut.trim_q2) at=160n
+  meas tran qtrim_q3 find v(xdut.qtrim_q3) at=160n
+  meas tran en_reset max v(xdut.en_q) from=20n to=60n
+  meas tran en_written max v(xdut.en_q) from=160n to=380n
+  meas tran phase_q0_clocked find v(xdut.phase_q0) at=380n
+  let written = phase_q0 gt 0.9 and phase_q1 gt 0.9 and trim_q2 gt 0.9 and qtrim_q3 gt 0.9 and en_reset lt 0.9 and en_written lt 0.9 and phase_q0_clocked gt 0.9
+
+  * worst of the VDD current and the magnitude of the 0.75 V source's current
+  let idd_reset_ua = -idd_reset * 1e6
+  let idd_written_ua = -idd_written * 1e6
+  let idd_clocked_ua = -idd_clocked * 1e6
+  let inext_reset_ua = abs(inext_reset) * 1e6
+  let inext_written_ua = abs(inext_written) * 1e6
+  let inext_clocked_ua = abs(inext_clocked) * 1e6
+  compose idd_all values $worst_ua $&idd_reset_ua $&idd_written_ua $&idd_clocked_ua $&inext_reset_ua $&inext_written_ua $&inext_clocked_ua
+  let idd_worst_ua = vecmax(idd_all)
+  echo "outputs to 0.75 V through $rnext ohm, VDD and 0.75 V source: held in reset $&idd_reset_ua and $&inext_reset_ua uA; state 3, TRIM +7 written with EN low $&idd_written_ua and $&inext_written_ua uA; the same with CLK at 50 MHz $&idd_clocked_ua and $&inext_clocked_ua uA; outputs at $&outp_level and $&outn_level V"
+  let complete = $complete_both and written and length(idd_all) eq 7 and length(outp_level) eq 1 and length(outn_level) eq 1
+  set complete_both = $&complete
+  set worst_ua = $&idd_worst_ua
+end
+
+if $complete_both
+  echo "idd_ua = $worst_ua"
 else
-  echo "pd: the register did not take state 3 and TRIM +7, or EN was not low"
+  echo "pd: a measure failed, or the register did not take state 3 and TRIM +7, or EN was not low, in one of the two load cases"
 endif
 .endc
 .end

@@ -4,10 +4,20 @@
 
 * Followers
 * Body tied to source, so layout must place each follower in its own p-well over deep n-well.
-XMFP VDD INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
+* The deep n-well is tied to VDD, which keeps the p-well's junction to it reversed for any
+* output voltage from VSS to VDD.
+XMFP DRAIN INP OUTP OUTP sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98 ; low VT, wide and short, gm near 36 mS at tt with room left for the sink
-XMFN VDD INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
+XMFN DRAIN INN OUTN OUTN sky130_fd_pr__nfet_01v8_lvt w=300 l=0.25 nf=60
 + ad=43.5 as=44.95 pd=317.4 ps=327.98 ; matches XMFP
+
+* Header
+* The header opens the followers' drains with EN low. Without it the VGA loads pull both gates
+* to VDD in power-down and the followers drive the outputs to about VDD - VT into whatever the
+* next stage biases them at. Length 0.2 because the kit's pfet at 0.15 leaks 27 nA/um at
+* ff_hot and 1.89 V against 13 pA/um at 0.2.
+XMHEAD DRAIN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.2 nf=48
++ ad=34.8 as=36.25 pd=253.92 ps=264.5 ; about 22 ohm at ss, 0.1 V at 4.8 mA, and the followers keep 0.8 V over VDSAT
 
 * Sinks, 12.5 x the reference
 XMSCP OUTP IBUF SP VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=50
@@ -29,7 +39,7 @@ XMR RX NG VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.35 nf=16
 + ad=4.64 as=4.93 pd=36.64 ps=38.96 ; 1:12.5 mirror to the sinks
 
 * Power-down pulls both gate lines to VSS
-* ENA is not needed here, because ENB alone holds the sinks off.
+* ENA is not needed here, because ENB alone holds the sinks off and the header open.
 XMOFFB IBUF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum, only leakage to hold
 XMOFFG NG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
@@ -41,5 +51,13 @@ CWON OUTN VSS 20f ; estimated wire load
 CWIP INP VSS 10f ; estimated wire load
 CWIN INN VSS 10f ; estimated wire load
 CWNG NG VSS 10f ; estimated wire load
+CWDR DRAIN VSS 30f ; estimated wire load, strap from the header to both followers
+
+* P-well junctions to the deep n-well, estimated
+* About 400 um2 and 90 um of perimeter per follower, 130 fF at tt with 1.1 V across. We use plain
+* capacitors because the kit's pw2dn diode model gives a false DC current in ngspice (13.6 uA from
+* a 0.75 V source through 10 kohm, with 8 pA from VDD). The junction leaks a few pA at ff_hot.
+CWPP OUTP VDD 130f ; estimated junction load
+CWPN OUTN VDD 130f ; estimated junction load
 
 .ends out_buffer

@@ -63,8 +63,9 @@ let sink_p = v(xdut.sp) - @m.xdut.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_n = v(xdut.sn) - @m.xdut.xmsn.msky130_fd_pr__nfet_01v8[vdsat]
 let casc_p = v(outp) - v(xdut.sp) - @m.xdut.xmscp.msky130_fd_pr__nfet_01v8[vdsat]
 let casc_n = v(outn) - v(xdut.sn) - @m.xdut.xmscn.msky130_fd_pr__nfet_01v8[vdsat]
-let foll_p = v(vdd) - v(outp) - @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let foll_n = v(vdd) - v(outn) - @m.xdut.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let foll_p = v(xdut.drain) - v(outp) - @m.xdut.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let foll_n = v(xdut.drain) - v(outn) - @m.xdut.xmfn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let header_drop = v(vdd) - v(xdut.drain)
 let ref_margin = v(xdut.rx) - @m.xdut.xmr.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_margin = min(vecmin(sink_p), vecmin(sink_n))
 let cascode_margin = min(vecmin(casc_p), vecmin(casc_n))
@@ -76,6 +77,7 @@ echo "buffer_ma = $&buffer_ma"
 echo "sink_margin = $&sink_margin"
 echo "cascode_margin = $&cascode_margin"
 echo "follower_margin = $&follower_margin"
+echo "header_drop = $&header_drop"
 echo "reference_margin = $&ref_margin"
 echo "follower_gm_ms = $&follower_gm_ms"
 
