@@ -19,11 +19,13 @@ xrvb VB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.8 $ 3 kohm
 xmvb VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds VB at VSS when off
 
 * RF_IN termination
-* The driven gate sees the pair as a source follower into the tail capacitance, which
-* reads as negative resistance at RF_IN from about 1 to 7 GHz. This shunt keeps the real
-* part of the port positive at every corner. Gain is taken against the pin voltage, so
-* the shunt costs none of it.
-xrterm RF_IN VSS sky130_fd_pr__res_generic_po w=4 l=16.4 $ 200 ohm, 5 mS against at most 1.3 mS of negative conductance
+* With TAIL at AC ground the driven gate no longer reads as a negative resistance, but
+* without this shunt the real part of the port falls to about 1.2 ohm. The shunt keeps
+* it above 2.5 ohm at every corner. Gain is taken against the pin voltage, so the shunt
+* costs none of it. The MIM in series leaves RF_IN with no DC path, so a driver
+* DC-coupled to the pin sees no load.
+xrterm RF_IN TERM sky130_fd_pr__res_generic_po w=4 l=16.4 $ 200 ohm
+xcterm TERM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 160 MHz corner with the 200 ohm
 
 * gate coupling and bias
 * 10 pF keeps the divider against the pair's gate near 0.92 and the bias RC near 21 ns.
@@ -37,6 +39,16 @@ xcac GATEN VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF AC ground, 6.5 o
 xm1 OUTN GATEP TAIL TAIL sky130_fd_pr__pfet_01v8 w=1280 l=0.15 nf=128 ad=371.2 as=371.2 pd=2634.2 ps=2634.2 $ gm 54 mS at 4.9 mA, tt, wide for gm/ID near 11
 xm2 OUTP GATEN TAIL TAIL sky130_fd_pr__pfet_01v8 w=1280 l=0.15 nf=128 ad=371.2 as=371.2 pd=2634.2 ps=2634.2 $ matches xm1
 cwell TAIL VSS 400f $ estimated n-well and wire load, scaled with the 1280 um pair
+
+* tail decoupling
+* TAIL is held at AC ground to keep supply ripple out of the pair. The tail's drain
+* junction and output conductance put VDD ripple into TAIL, and the two gates follow
+* TAIL unequally (the RF gate sits behind the source's 40 ohm, the other behind 10 pF
+* alone), so any TAIL motion becomes a differential current. The NMOS capacitor gives
+* 200 to 210 pF, 0.3 ohm at 2.45 GHz against about 9 ohm at the pair's sources. L is
+* 1 um because the model leaves out the channel's resistance, which we put at 0.04 ohm
+* or less (R on / 12 at ff_hot).
+xctail VSS TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1000 l=1 nf=200 m=26 mult=26 ad=290 as=290 pd=2116 ps=2116 $ 26 x 1000 um, inverted with TAIL at 0.9 to 1.31 V
 
 * loads
 xrlp OUTP VSS sky130_fd_pr__res_generic_po w=20 l=33.1 $ 80 ohm, 0.4 V at 5 mA

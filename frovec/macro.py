@@ -31,7 +31,7 @@ def deck(header, netlist, vdd):
             raise SimulationError(f"missing deck input {path}")
     pins = [f"{bus}{bit}" for bus, width in BUSES.items() for bit in range(width)] + ["en"]
     lines = ["* frovec macro, AC", *(f'.include "{path}"' for path in includes),
-             f"vvdd vdd 0 dc {vdd}", f"vvddref vddref 0 dc {vdd}",
+             f"vvdd vdd 0 dc {vdd} ac 0", f"vvddref vddref 0 dc {vdd}",
              "vrf src 0 dc 0 ac 1", "rsource src rf_in 50",
              "xmirror iref vdd vddref iref_mirror", "xload outp outn macro_load"]
     lines += [f"v{pin} {pin} 0 dc 0" for pin in pins]
@@ -89,6 +89,23 @@ class MacroAC:
         if not np.allclose(plot.scale.real, frequencies, rtol=1e-9):
             raise SimulationError("the AC sweep ran at other frequencies than asked")
         return (plot["v(outp)"] - plot["v(outn)"]) / plot["v(rf_in)"]
+
+    def supply_response(self, frequencies):
+        """V(OUTP) - V(OUTN) per volt of ripple on VDD, with the RF source off."""
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        self.session.command("alter @vrf[acmag]=0")
+        self.session.command("alter @vvdd[acmag]=1")
+        try:
+            self.session.command(f"ac lin {len(frequencies)} {frequencies[0]} {frequencies[-1]}")
+            self.runs += 1
+            plot = self.session.raw("ac", ["v(outp)", "v(outn)"])
+            self.session.command("destroy all")
+        finally:
+            self.session.command("alter @vvdd[acmag]=0")
+            self.session.command("alter @vrf[acmag]=1")
+        if not np.allclose(plot.scale.real, frequencies, rtol=1e-9):
+            raise SimulationError("the AC sweep ran at other frequencies than asked")
+        return plot["v(outp)"] - plot["v(outn)"]
 
     def states(self, frequencies, states=range(phase.STATES), known=None):
         """Responses of the 16 states (rows) at the frequencies (columns); rows in known are reused."""

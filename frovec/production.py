@@ -52,6 +52,27 @@ def search(macro, scan=True):
     return qtrim, step, code, errors
 
 
+def worst_supply_gain(responses):
+    """Worst state's differential output per volt on VDD, in dB, and that state."""
+    responses = np.asarray(responses, dtype=complex)
+    if responses.shape != (phase.STATES,):
+        raise ValueError(f"expected one supply response for each of {phase.STATES} states, got shape {responses.shape}")
+    if not np.all(np.isfinite(responses)) or np.any(responses == 0):
+        raise ValueError("a supply response is zero or not finite")
+    gains = 20.0 * np.log10(np.abs(responses))
+    state = int(np.argmax(gains))
+    return float(gains[state]), state
+
+
+def supply_gains(macro):
+    """Supply response at 2.45 GHz in every state, with the codes already set."""
+    responses = np.zeros(phase.STATES, dtype=complex)
+    for state in range(phase.STATES):
+        macro.set(phase=state)
+        responses[state] = macro.supply_response(CENTRE_HZ)[0]
+    return responses
+
+
 def run(macro, corner_vdd, corner_temp, printer=print, scan=True):
     """All figures of the trim bench at one corner; the part's process and mismatch stay as loaded."""
     untrimmed = sweep(macro, QTRIM_MID, 0)
@@ -68,11 +89,13 @@ def run(macro, corner_vdd, corner_temp, printer=print, scan=True):
     error, error_at = phase.worst_rms_phase_error(trimmed, BAND_HZ)
     centre = int(np.argmin(np.abs(BAND_HZ - CENTRE_HZ)))
     average, spread = phase.gain_figures(trimmed[:, centre:centre + 1])
+    supply_gain, supply_state = worst_supply_gain(supply_gains(macro))
 
     figures = {
         "phase_error_deg": error, "phase_error_at_ghz": error_at / 1e9,
         "phase_error_pretrim_deg": pretrim, "phase_error_pretrim_at_ghz": pretrim_at / 1e9,
         "gain_spread_db": spread, "gain_avg_db": average,
+        "supply_gain_db": supply_gain, "supply_gain_state": supply_state,
         "qtrim_code": qtrim, "trim_code": code, "quadrature_step_deg": step,
         "trim_search_error_deg": at_trim, "trim_codes_measured": len(errors), "ac_runs": macro.runs,
     }

@@ -1,4 +1,4 @@
-frovec ports: RF_IN and differential output impedance, gain and S11 from 10 MHz to 10 GHz, state 0
+frovec ports: RF_IN and differential output impedance, gain and S11 from 10 MHz to 10 GHz, RF_IN DC path, state 0
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/balun.spice
 .include cells/qaf.spice
@@ -49,7 +49,21 @@ xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
 
 .control
 set num_threads=1
-save v(src) v(rf_in) v(outp) v(outn) i(vloadref)
+save v(src) v(rf_in) v(outp) v(outn) i(vloadref) i(vrf)
+
+* DC path of RF_IN: the source held at 0.9 V, as a DC-coupled driver would hold the pin
+alter vrf dc = 0.9
+op
+if length(v(rf_in)) ne 1
+  echo "error = RF_IN operating point failed"
+  quit 1
+end
+let rf_in_dc_ua = 0 - 1e6*i(vrf)
+let rf_in_dc_conductance_us = rf_in_dc_ua/v(rf_in)
+echo "rf_in_dc_ua = $&rf_in_dc_ua"
+echo "rf_in_dc_conductance_us = $&rf_in_dc_conductance_us"
+destroy all
+alter vrf dc = 0
 
 * input sweep: Z = 50 V(rf_in) / (V(src) - V(rf_in))
 ac dec 40 1e7 1e10
