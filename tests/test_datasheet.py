@@ -18,6 +18,7 @@ def project(tmp_path):
         (root / path).write_bytes(b"")
     for name in ("frovec_report.json", "gilbert_core_report.json", "corner_record.rst", "model_record.rst"):
         shutil.copy(CASES / name, tmp_path / name)
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
     return root
 
 
@@ -73,6 +74,24 @@ def test_record_and_pins_reach_the_datasheet(project):
     assert any("doc/model_record.rst, written 2026-12-20 09:00 UTC" in line for line in lines)
     assert "| tt | 7 | -2 | 0.92 | 1.10 | 0.18 | 0.20 |" in lines
     assert "| ss_hot | 3.80 | 0.30 | 4.60 | 5.10 | 0 | 9.30 | 11.20 | 11 to 13 | -4 to +3 |" in lines
+
+
+def test_printed_figures_reach_the_datasheet(project):
+    lines = generate(project).splitlines()
+    assert "| output common mode over the 16 states (V) | 0.734 to 0.747 | 0.585 to 0.6 | 0.59 to 0.61 " \
+           "| 0.881 to 0.893 |" in lines
+    assert "| state-change settling, slowest of the 15 changes (ns) | 29.8 | 33.1 | 41.2 | 21.5 |" in lines
+    assert "| ss_hot | 0.30 | -0.52 to +0.61 | 5 | 0.44 | -0.90 to +0.77 | 0 |" in lines
+
+
+def test_missing_printed_figure_fails(project):
+    log = project.parent / "spec" / "function" / "ss_hot" / "post.log"
+    log.write_text(log.read_text().replace("settling_ns", "settled"))
+    with pytest.raises(SystemExit, match="printed no settling_ns"):
+        generate(project)
+    log.unlink()
+    with pytest.raises(SystemExit, match="holds no log"):
+        generate(project)
 
 
 def test_views_follow_the_hierarchy_of_each_deck():

@@ -28,7 +28,16 @@ CORNER_ROWS = [
     ("wakeup", "wakeup_ns", "wake-up (ns)", "greatest"),
 ]
 RECORD_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-MODEL_TABLES = ("Fit and agreement", "Mismatch draws")
+MODEL_TABLES = ("Fit and agreement", "State by state", "Mismatch draws")
+# figures the benches print beside their rows, read from the run folders of the sign-off run:
+# bench, figures, label, and how the corner's value is shown
+PRINTED_ROWS = [
+    ("function", ("output_cm_min_v", "output_cm_max_v"), "output common mode over the 16 states (V)", "range"),
+    ("function", ("settling_ns",), "state-change settling, slowest of the 15 changes (ns)", "value"),
+    ("ports", ("rf_in_dc_conductance_us",), "RF_IN DC conductance, pin held at 0.9 V (uS)", "value"),
+]
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+RUN_LOGS = ("run.log", "post.log", "command.log")
 
 MEASURED = re.compile(r"^(?P<value>[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?) (?P<unit>[^()]*?)\s*"
                       r"(?:\((?P<limit>[^)]*)\)\s*)?at (?P<where>[^;]+?)(?:; (?P<rest>.*))?$")
@@ -271,6 +280,39 @@ def row_results(report_path, config_name, config, views):
                 worst, where = f"{float(least):.4g} to {float(greatest):.4g}{unit}", f"{count} runs"
         rows.append(Row(name, spec.get("about", ""), limit_text(spec), worst, where, view, status))
     return report, rows
+
+
+def printed_figures(spec_folder, bench, corner):
+    """Every "name = value" that a nominal run of the bench printed at the corner."""
+    folder = Path(spec_folder) / bench / corner
+    logs = [folder / name for name in RUN_LOGS if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder} holds no log of a {bench} run at {corner}")
+    figures = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                figures[match[1]] = float(match[2])
+    return figures
+
+
+def printed_rows(spec_folder):
+    """Rows of PRINTED_ROWS, one cell a corner; a figure missing from a run fails."""
+    rows, found = [], {}
+    for bench, names, label, how in PRINTED_ROWS:
+        cells = []
+        for corner in RECORD_CORNERS:
+            if (bench, corner) not in found:
+                found[(bench, corner)] = printed_figures(spec_folder, bench, corner)
+            figures = found[(bench, corner)]
+            missing = [name for name in names if name not in figures]
+            if missing:
+                raise DatasheetError(f"the {bench} run at {corner} printed no {', '.join(missing)}")
+            values = [figures[name] for name in names]
+            cells.append(f"{values[0]:.3g} to {values[1]:.3g}" if how == "range" else f"{values[0]:.3g}")
+        rows.append((label, *cells))
+    return rows
 
 
 # Records
@@ -534,6 +576,9 @@ def render(sources):
         out += ["Layout checks of gilbert_core in that run: "
                 + ", ".join(f"{name} {status}" for name, status in layout_checks) + ".", ""]
 
+    out += ["Figures that the benches print beside their rows, from the nominal runs of the same sign-off run:", "",
+            _table(["figure", *RECORD_CORNERS], sources["printed"]), ""]
+
     out += ["## Corners and mismatch", "",
             f"From the corner record (doc/corner_record.rst, written {record_written}). "
             f"Each corner has its nominal run and {samples} mismatch samples on the extracted core, and the "
@@ -577,6 +622,7 @@ def gather(arguments, root=ROOT):
         "corner_record": read_corner_record(arguments.corner_record),
         "model_record": read_model_record(arguments.model_record),
         "pins": macro_pins(root / "cells/frovec.spice"),
+        "printed": printed_rows(Path(arguments.frovec_report).parent / "spec"),
     }
 
 

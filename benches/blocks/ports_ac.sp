@@ -10,12 +10,14 @@ frovec ports: RF_IN and differential output impedance, gain and S11 from 10 MHz 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/decoder/phase_decoder_cells.spice
 .include benches/common/fixture.spice
+.include benches/logic/host.spice
 
 .param vdd=1.8
 
 * supplies and reference
 vvdd vdd 0 {vdd}
 vvddref vddref 0 {vdd}
+vvddhost vddhost 0 {vdd}
 xmirror iref vdd vddref iref_mirror
 
 * 50 ohm source, and a test current into the output for the second sweep
@@ -30,19 +32,34 @@ vloadref loadref 0 dc 0 ac 1
 xloadref loadref 0 macro_load
 
 * state 0, TRIM 0, QTRIM mid-scale, enabled
-vphase0 phase0 0 0
-vphase1 phase1 0 0
-vphase2 phase2 0 0
-vphase3 phase3 0 0
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vqtrim0 qtrim0 0 0
-vqtrim1 qtrim1 0 0
-vqtrim2 qtrim2 0 0
-vqtrim3 qtrim3 0 {vdd}
-ven en 0 {vdd}
+vh_phase0 h_phase0 0 0
+vh_phase1 h_phase1 0 0
+vh_phase2 h_phase2 0 0
+vh_phase3 h_phase3 0 0
+vh_trim0 h_trim0 0 0
+vh_trim1 h_trim1 0 0
+vh_trim2 h_trim2 0 0
+vh_trim3 h_trim3 0 0
+vh_qtrim0 h_qtrim0 0 0
+vh_qtrim1 h_qtrim1 0 0
+vh_qtrim2 h_qtrim2 0 0
+vh_qtrim3 h_qtrim3 0 {vdd}
+vh_en h_en 0 {vdd}
+
+* pins through the host's kit buffers
+xdrive_phase0 h_phase0 phase0 vddhost host_driver
+xdrive_phase1 h_phase1 phase1 vddhost host_driver
+xdrive_phase2 h_phase2 phase2 vddhost host_driver
+xdrive_phase3 h_phase3 phase3 vddhost host_driver
+xdrive_trim0 h_trim0 trim0 vddhost host_driver
+xdrive_trim1 h_trim1 trim1 vddhost host_driver
+xdrive_trim2 h_trim2 trim2 vddhost host_driver
+xdrive_trim3 h_trim3 trim3 vddhost host_driver
+xdrive_qtrim0 h_qtrim0 qtrim0 vddhost host_driver
+xdrive_qtrim1 h_qtrim1 qtrim1 vddhost host_driver
+xdrive_qtrim2 h_qtrim2 qtrim2 vddhost host_driver
+xdrive_qtrim3 h_qtrim3 qtrim3 vddhost host_driver
+xdrive_en h_en en vddhost host_driver
 
 xdut rf_in outp outn iref phase0 phase1 phase2 phase3 trim0 trim1 trim2 trim3
 + qtrim0 qtrim1 qtrim2 qtrim3 en vdd 0 frovec_core
