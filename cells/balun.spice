@@ -14,8 +14,8 @@ cwire_ibal IBAL VSS 20f $ estimated wire load
 * A 100 uA copy of the reference into 3 kohm sets VB near 0.3 V. The pair's
 * gates sit this low so the tail keeps its VSD at ss_cold, 1.71 V, while the
 * drains at 0.4 V stay below VG + |VT|.
-xmrep VB IBAL VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.35 nf=1 ad=3.13 as=3.13 pd=22.18 ps=22.18 $ half the reference, 100 uA
-xrvb VB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=11.8 $ 3 kohm
+xmrep VB IBAL VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.35 nf=1 ad=0.78 as=0.78 pd=5.98 ps=5.98 $ an eighth of the reference, about 25 uA
+xrvb VB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=46.2 $ 11.7 kohm
 xmvb VB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds VB at VSS when off
 
 * RF_IN termination

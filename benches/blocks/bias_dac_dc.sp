@@ -19,7 +19,7 @@ viref iref_out iref 0
 vidac_i idac_i 0 0.7
 vidac_q idac_q 0 0.7
 vibal ibal 0 {vdd-0.7}
-vibuf ibuf 0 0.7
+vibuf ibuf 0 1.2 $ the buffer's reference holds IBUF near 1.2 V
 
 * control pins
 vst0 st0 0 0

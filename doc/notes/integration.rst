@@ -270,3 +270,127 @@ ff, 1.71 V, 85 C            -4.44 to -3.20 dB against   -0.99 to -0.31 dB agains
 No sample now falls more than 0.56 dB below its nominal part, and every sample at the crossing
 stays above -1.5 dB.
 
+Bias DAC out of saturation
+--------------------------
+
+The headroom bench first held only the signal path. We extended it to every current source of
+bias_dac and ran it on a working copy of the previous bias_dac, with its internal nets renamed to
+the bench's roles (signoff sim of the headroom bench, drawn core extracted). Least VDS - VDSAT in
+mV over the 16 states at TRIM -8, 0 and +7:
+
+=======================  ======  =======  ======  ======  ==============
+previous bias_dac        tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+=======================  ======  =======  ======  ======  ==============
+steered unit sources     47      93       54      -12     -19
+steered unit cascodes    257     87       134     419     255
+IBUF source              44      91       42      -14     -22
+IBUF cascode             180     68       -2      301     139
+VCM source               34      63       -5      -20     -33
+VCM cascode              32      -73      -156    153     0
+=======================  ======  =======  ======  ======  ==============
+
+The trim units, the trim sink and the IBAL sink had 142 mV or more everywhere. Three things were
+wrong:
+
+* VCM sits only 0.31 V under VDD at the ss corners, and the leg stacked a source and a cascode
+  there, so the cascode ran in triode and VCM followed VDD by 0.41 V/V at ss_hot (operating
+  points at 1.71 and 1.75 V).
+* The IBUF cascode keeps about pcas + VT less its drain voltage. With IBUF at 1.24 V at ss_hot
+  that needed pcas 50 mV higher than the DAC's sources could give up.
+* In the self-biased cascode every source sits at VSG_s + I R - VSG_c, about 0.24 V at every
+  corner, while the sources' VDSAT grows to 0.25 V at ff_hot. The steered units' sources were in
+  triode at ff_hot, which Behavioural model (section DAC sum off by more than 2%) had already
+  seen as a 3% high DAC sum there.
+
+The cascodes are now three times as wide as their sources. Their lower VGS lifts every source by
+about 75 mV and leaves each cascode's own margin where it was. The steering switches are three
+times as wide too, which gives the cascodes back 75 mV at ss_cold, where the 1 um per unit
+switches took 0.25 V. VCM comes from one uncascoded device, and IBUF from its own long-channel
+mirror (VGA, Gilbert core and bias DAC, section Bias DAC, has the table of every current source
+after the change). The least margin of the DAC is now 75 mV, on the unit sources at ff, 1.71 V,
+85 C, and the least of the macro is still the tail mirror's 63 mV at ss_hot. At the ten crossed
+corners the DAC keeps 75 mV and the macro 54.9 mV, at ss_hot_rclow on the tail mirror (headroom
+bench on benches/crossed_corners.toml, drawn core extracted).
+
+The uncascoded VCM source runs at more VSD than the DAC's reference above ss, so it gives 2%
+under its share of the reference at ss_hot and 11% over at ff_hot. The replica was resized so
+that VCM stays where it was at ss (1.400 V at ss_hot against 1.399 V), and it sits higher at tt
+and ff (1.322 V at ff_hot against 1.284 V). This lifted the I tail cascode at ff, 1.71 V, 85 C
+from 75 to 93 mV, and gain_avg there is -1.03 dB against -1.00 dB before (trim bench, no
+mismatch, drawn core extracted).
+
+IREF compliance
+---------------
+
+The IREF transmission gate dropped 0.41 V at ss_cold. The diode sits near 0.84 V there, and the
+switch's PMOS half with its source near 1.24 V had little more than its threshold, so an external
+reference source was left 0.47 V. The switch must stay above the diode, because the diode's
+copies keep their sources on VSS. Drops at ss_cold and leakage in power-down at ff_hot, from the
+macro's operating point in state 0 and in power-down (drawn core extracted):
+
+===========================================  =============  ===============  ==================
+switch                                       drop, ss_cold  left to source   leakage, ff_hot
+===========================================  =============  ===============  ==================
+regular VT, 4/0.15 um PMOS, 2/0.15 um NMOS   0.405 V        0.468 V          not read
+regular VT, 40/0.15 um PMOS, 4/0.15 um NMOS  0.254 V        0.618 V          not read
+regular VT, 80/0.15 um PMOS, 8/0.15 um NMOS  0.220 V        0.652 V          not read
+low VT, 16/0.35 um PMOS alone                0.086 V        0.785 V          2.51 uA
+low VT, 64/1 um PMOS, 4/0.15 um NMOS         0.080 V        0.791 V          0.07 uA
+===========================================  =============  ===============  ==================
+
+Width alone buys little, because the regular-VT switch runs near threshold at ss_cold. The
+low-VT PMOS at minimum length leaked too much in power-down, so the PMOS half is 1 um long. The
+IREF pin now sits between 0.79 and 0.92 V over the corners (headroom bench), which leaves an
+external source 0.79 V at ss_cold. The bench's own IREF mirror gains from it too: the model bench
+reads 49.23 uA at ss_cold, against 48.3 uA before.
+
+Low-VT leakage in power-down
+----------------------------
+
+The first version of these repairs read 7.73 uA of power-down current at ff_hot against 5 uA
+(signoff sim of the pd bench, drawn core extracted). Two low-VT PMOS devices had the whole
+supply across them with VGS at zero: the uncascoded VCM source (2.48 uA), which had been
+stacked under its cascode before, and the 16/0.35 um IREF switch (2.51 uA). The IREF switch is
+now 1 um long, and VCM is held at VDD in power-down with its replica opened at the foot, so its
+source sees no VSD. The pd bench now reads 2.76 uA at ff_hot, against 3.45 uA before.
+
+Active power across the supply
+------------------------------
+
+Active power was 44.48 mW at tt, 1.89 V, 85 C against the specification's 44 mW (function bench,
+drawn core extracted), so the own row active_power_hot_high now holds that crossing. The bias legs
+that set the wake-up (VCM, IBAL, IBUF) were cut only with the wake-up bench run in the same change,
+since 50 uA each had once cost 161 ns at tt. The table gives the wake-up at ss_hot, the slowest
+corner, for each step (wake-up bench, drawn core extracted). Rows marked probe ran a copy of its
+deck that also saves the bias nodes.
+
+===========================================================  ===========  ===========
+VCM leg and balun VB copy                                    wake-up      run
+===========================================================  ===========  ===========
+600 uA, pulled to VSS in power-down, VB 100 uA (before)      81.2 ns      signoff sim
+400 uA behind a power-down switch, VB 25 uA                  91.8 ns      signoff sim
+400 uA behind a power-down switch, VB 100 uA                 94.7 ns      probe
+300 uA behind a power-down switch, VB 100 uA                 109.8 ns     probe
+300 uA, held at VDD in power-down, VB 25 uA                  68.6 ns      probe
+200 uA, held at VDD in power-down, VB 25 uA                  86.9 ns      signoff sim
+250 uA, held at VDD in power-down, VB 25 uA                  73.1 ns      signoff sim
+===========================================================  ===========  ===========
+
+Pulled to VSS, VCM has to charge the four 2.9 pF coupling caps by 1.4 V, first at the leg's
+current and then through the replica's output resistance, which grows as the current falls. Held
+at VDD, it starts 0.3 V above its value and the replica, which conducts hard there, pulls it
+down. The balun's VB copy hardly matters to the wake-up. VB now rises with a time constant of
+about 250 ns and is still 0.1 V short in the bench's settled window (probe), yet the gain moves
+by less than 0.03 dB between the bench's two late windows.
+
+The kept design runs VCM at 250 uA, the VB copy at 25 uA into 11.7 kohm, IBUF from a mirror on a
+25 uA copy of IREF, and leaves unselected trim units open rather than dumping 34 uA to VSS. At
+tt, 1.89 V, 85 C the VDD current fell by 0.40 mA (operating point in state 1), and the function
+bench reads 43.74 mW there and 40.06 mW at tt, 1.8 V, 25 C, against 44.48 and 40.64 mW before.
+Wake-up is 64.5, 71.0, 73.1 and 60.4 ns at tt, ss_cold, ss_hot and ff_hot, against 67.8, 79.6,
+81.2 and 59.2 ns before. A VCM leg of 200 uA would save about 0.1 mW more (50 uA at 1.89 V) for
+14 ns of wake-up at ss_hot, and we kept the wake-up margin instead.
+
+With the trim units open, the leakage of their switches holds the idle IDAC line at 0.19 V in
+state 0 at ss_hot, where the dumped units had left it at 0.06 V (operating points). The idle
+path's tail then carries 4 nA at tt and 0.57 uA at ff_hot, against 5 mA in the other path.

@@ -133,14 +133,74 @@ Integration of the macro (doc/notes/integration.rst) gives the reasons for these
 Bias DAC
 --------
 
-IREF enters through a transmission gate into a 4/0.5 um NMOS diode. NMOS copies sink IBAL
-and feed a self-biased PMOS cascode reference (five units). The 16 steered units are LVT
-PMOS (6/0.6 um) with LVT cascodes, because the standard PMOS needs about 1.4 V of VGS for
-10 uA at small W/L. Each group switches to IDAC_Q for a 1 and to IDAC_I for a 0. The trim
-uses two equal binary sets of 1/8-scale units. Set a goes to the gaining path and set b feeds
-an NMOS mirror that sinks the same current from the other path. Twenty units source IBUF and
-forty feed the VCM replica, an NMOS at the pair's axis-state density on a high-poly drop
-(five each in the first cut).
+IREF enters through a low-VT transmission gate into an 8/1 um NMOS diode. The gate sits above
+the diode. Below it, power-down would leave the pin sinking 50 uA or the balun tail on, because
+the diode's copies keep their sources on VSS. NMOS copies of the diode sink IBAL (4 to 1),
+feed the self-biased PMOS cascode reference (1 to 1) and feed the IBUF mirror (1 to 2).
+
+The 16 steered units are low-VT PMOS (6/0.6 um), because the standard PMOS needs about 1.4 V
+of VGS for 10 uA at small W/L. Their low-VT cascodes are three times as wide (18/0.6 um). In
+the self-biased cascode each source gets VSG_s + I R - VSG_c of VSD, so a low cascode VGS lifts
+every source, while the cascode keeps about pcas + VT less its drain voltage whatever its width.
+Each group switches to IDAC_Q for a 1 and to IDAC_I for a 0 through PMOS switches of 3 um per
+unit. At ss_cold their sources sit near 1.2 V, little more than a threshold above VSS, and the
+earlier switches of 1 um per unit took 0.25 V of the cascodes' room there.
+
+The trim uses two equal binary sets of 1/8-scale units. Set a goes to the gaining path and set
+b feeds an NMOS mirror that sinks the same current from the other path. A unit that is not
+selected is left open.
+
+IBUF sits only 0.44 V under VDD at ss_hot, which a source and a cascode at the DAC's density
+can't share with 50 mV each. It has its own mirror instead, a 6/1 um low-VT PMOS diode on
+25 uA and a 48.8/1 um output. The diode's VSD is 0.04 to 0.38 V off the output's over the
+corners, and the 1 um channel keeps IBUF within 1.1% of the cascoded leg it replaced (operating
+points in state 0 at the four corners and at ff, 1.71 V, drawn core extracted).
+
+VCM sits 0.31 V under VDD at the ss corners, room for one device, so its leg is 25 uncascoded
+units (250 uA) into the replica, an NMOS at the pair's axis-state density on a drop of high
+poly and n-diffusion. The source runs at more VSD than the DAC's above ss, which adds current,
+so VCM stays within 5 mV of the previous design at ss and sits 13 to 38 mV above it at tt and
+ff (same operating points). It follows VDD by 0.34 V/V at ss_hot and 0.25 V/V at tt, against
+0.41 and 0.20 V/V before.
+
+In power-down VCM is held at VDD and the replica is opened at its foot. The lone low-VT source
+then has no VSD to leak through, and at wake-up the replica pulls VCM down from above, which
+settles sooner than charging the coupling caps from VSS (Integration of the macro, section
+Active power across the supply).
+
+The headroom bench holds every current source of the DAC to the 50 mV rule. A device counts
+when it carries at least a fifth of its role's least on-current, so a trim unit at 1.25 uA
+counts and one that is switched off does not. Least VDS - VDSAT in mV over the 16 states at
+TRIM -8, 0 and +7 (signoff sim of the headroom bench at the four corners, drawn core extracted):
+
+=====================  ======  =======  ======  ======  ==============
+current source         tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+=====================  ======  =======  ======  ======  ==============
+steered unit sources   128     163      144     82      75
+steered unit cascodes  337     153      208     502     334
+trim set a             336     148      226     509     346
+trim set b             434     242      315     594     428
+trim sink              460     488      388     374     369
+IBAL sink              371     210      307     538     361
+IBUF source            269     193      113     358     197
+VCM source             249     168      101     333     192
+reference sink         703     449      547     957     783
+IBUF reference sink    763     570      631     956     779
+=====================  ======  =======  ======  ======  ==============
+
+The diodes (IREF, trim sink, IBUF mirror), the VCM replica and the PMOS reference are mirror
+inputs and are not held to the rule. The PMOS reference can't be, because its source and
+cascode share VSG_s - VDSAT_s - VDSAT_c between them. At ff_hot that is 67 mV, 59 mV on the
+source and 8 mV on the cascode (operating point in state 0), against -29 and +19 mV before.
+
+The IREF pin voltage is printed by the same bench. It is the same in every state:
+
+=======================  ======  =======  ======  ======  ==============
+IREF pin                 tt      ss_cold  ss_hot  ff_hot  ff_hot, 1.71 V
+=======================  ======  =======  ======  ======  ==============
+pin voltage (V)          0.826   0.919    0.845   0.788   0.792
+left to the source (V)   0.974   0.791    0.865   1.102   0.918
+=======================  ======  =======  ======  ======  ==============
 
 Results
 -------
