@@ -7,7 +7,7 @@ Design
 The balun is a PMOS differential pair (1280 um, L 0.15 um) on a 10 mA tail.
 RF_IN reaches one gate through a 10 pF MIM cap, and the other gate is held at
 AC ground by a second 10 pF cap. Both gates are biased at VB (about 0.3 V),
-which a 100 uA copy of the IBAL reference makes across a 3 kohm poly resistor.
+which a 25 uA copy of the IBAL reference makes across an 11.7 kohm poly resistor.
 A 200 ohm poly resistor in series with a 5 pF MIM cap terminates RF_IN to VSS
 (section RF_IN port), and a 200 pF NMOS capacitor holds the tail node at AC
 ground (section Supply rejection). The drains carry 80 ohm poly loads to VSS,
