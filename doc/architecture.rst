@@ -29,7 +29,8 @@ block             file                        what it is
 ================  ==========================  ===========================================================
 balun             cells/balun.spice           PMOS pair on a 10 mA tail, RF_IN AC-coupled onto one gate,
                                               the other gate AC-grounded, 80 ohm poly loads to VSS,
-                                              200 ohm poly shunt at RF_IN
+                                              200 pF NMOS capacitor holding the tail at AC ground,
+                                              200 ohm poly shunt behind a 5 pF MIM at RF_IN
 qaf               cells/qaf.spice             differential QAF, 2R trimmed by QT[3:0] from +38% to -33%,
                                               coils as L with series R for Q = 8 at 2.45 GHz,
                                               DC-coupled to the balun
@@ -39,10 +40,11 @@ gilbert_core      cells/gilbert_core.spice    I and Q Gilbert cells, low-VT quad
                                               layout/gilbert_core.tcl
 vga               cells/vga.spice             gilbert_core, the shared poly load, MIM coupling from the
                                               QAF and poly bias resistors from VCM
-bias_dac          cells/bias_dac.spice        IREF switch and diode, 16 PMOS cascode units of 10 uA in
-                                              groups 8, 4, 2, 1, 1, trim source and sink, IBAL, IBUF, VCM
-out_buffer        cells/out_buffer.spice      low-VT NMOS followers with body at source, 2.5 mA cascode
-                                              sinks
+bias_dac          cells/bias_dac.spice        low-VT IREF switch and diode, 16 PMOS cascode units of
+                                              10 uA in groups 8, 4, 2, 1, 1, trim source and sink, IBAL,
+                                              IBUF from its own mirror, VCM from one uncascoded leg
+out_buffer        cells/out_buffer.spice      low-VT NMOS followers with body at source behind a PMOS
+                                              header that opens in power-down, 2.5 mA cascode sinks
 phase_decoder     rtl/phase_decoder.sv        combinational decode, synthesised to sky130_fd_sc_hd
 frovec_core       cells/frovec_core.spice     the blocks above and the decoder, with wire loads
                                               between blocks
@@ -77,8 +79,8 @@ of tail current.
 
 The balun's driven gate works as a source follower into the tail capacitance, which reads
 as a negative resistance at RF_IN from about 1 to 7 GHz (-7.4 ohm at 2.45 GHz in the first
-cut). A 200 ohm poly shunt from RF_IN to VSS keeps the real part of the port positive at every
-corner. Gain is taken against the RF_IN pin voltage, so the shunt costs none of it. The balun's
+cut). A 200 ohm poly shunt to VSS keeps the real part of the port positive at every corner,
+and a 5 pF MIM in series with it leaves RF_IN with no DC path. Gain is taken against the RF_IN pin voltage, so the shunt costs none of it. The balun's
 coupling and AC-ground caps are 10 pF and its pair 1280 um, and the VGA coupling caps are
 2.9 pF, which together gain about 1.7 dB over the first cut at ff, 1.71 V, 85 C.
 
@@ -98,8 +100,8 @@ QTRIM scales 2R from +38% to -33% of its 53 ohm nominal, so the production trim 
 25 C picks about 3 with low poly and MIM, 7 with nominal and 11 or 12 with high, and at least
 three codes stay free on each side at every corner and crossing.
 
-VCM comes from a replica of the input pair at 600 uA on a drop that is two fifths
-n-diffusion. The window VCM must hit is narrow at ss, 85 C, 1.71 V, where the pairs need their
+VCM comes from a replica of the input pair at 250 uA on a drop that is two fifths
+n-diffusion, fed by one uncascoded PMOS leg, and is held at VDD in power-down. The window VCM must hit is narrow at ss, 85 C, 1.71 V, where the pairs need their
 VDS, and at the low-current ends of the tail mirrors, where the self-biased cascode needs its
 drop. The headroom bench therefore walks all 16 states at TRIM -8, 0 and +7 (the weak path at
 30 to 40 uA) at every corner and at ff, 1.71 V.
@@ -117,9 +119,31 @@ pairs the weak to strong gain ratio at typical is 0.31 for 3 units and 0.42 for 
 tan(22.5 deg) = 0.41.
 
 The VGA input pairs are 160 um wide, twice the first cut, because at a fixed load drop the
-VGA gain is gm/ID times that drop. VCM is driven with 600 uA and reaches the gates through
-2 kohm, and IBAL and IBUF are 200 uA. With 50 uA each, VCM took over 200 ns to recharge the
-coupling caps after power-down.
+VGA gain is gm/ID times that drop. VCM reaches the gates through 2 kohm, and IBAL and IBUF are
+200 uA. With 50 uA each and VCM pulled to VSS in power-down, VCM took over 200 ns to recharge
+the coupling caps. VCM now rests at VDD in power-down, which lets its leg carry 250 uA.
+
+Repairs of the built macro
+--------------------------
+
+A review of the built macro found faults that no row of the specification catches (Design
+review, section Review of the built macro). They were repaired on the schematic before more
+blocks are drawn:
+
+* The buffer's followers share a drain net behind a PMOS header (240 um, L 0.2 um) that ENB
+  turns off, so OUTP and OUTN are high-impedance in power-down. A next stage that biases its
+  inputs draws no current from them, and the pd bench holds that with a second load case.
+* The balun's tail node is held at AC ground by a 200 pF NMOS capacitor. Supply ripple on the
+  tail's drain junction no longer turns into a differential gate drive through the unequal
+  gate terminations. Equal terminations were not used, because they cost gain at ff, 1.71 V.
+* bias_dac gives every current source room at every corner: the unit cascodes are three times
+  their sources' width, the steering switches are wider, IBUF has its own mirror and VCM its own
+  uncascoded leg. The IREF switch is a low-VT transmission gate above the diode.
+* The VB copy runs at 25 uA, VCM at 250 uA, the IBUF mirror on 25 uA, and an unselected trim
+  unit is left open, which takes about 0.7 mW from the bias legs at 1.89 V.
+* Every macro bench drives the control pins through the host's kit buffers, the function bench
+  prints the slowest state-change settling and the output common mode, and the model bench
+  holds the model state by state against the instance it was fitted from.
 
 Pins of frovec_core
 -------------------
@@ -128,7 +152,8 @@ Pins of frovec_core
 pin              direction  description
 ===============  =========  ===============================================================
 RF_IN            input      single-ended RF input, AC-coupled and biased inside, 50 ohm source
-OUTP, OUTN       output     differential output, about 0.75 V DC at typical
+OUTP, OUTN       output     differential output, DC level set by the buffer, high-impedance
+                            in power-down
 IREF             input      50 uA into an NMOS diode through a series switch; benches source
                             it from VDD through a PMOS mirror
 PHASE[3:0]       input      phase state k, nominal phase 22.5 k deg, output leads as k rises
@@ -186,11 +211,12 @@ Bias distribution
 
 bias_dac takes IREF through a series switch into its NMOS diode and distributes currents, not
 voltages. It sinks 200 uA from the balun's PMOS diode (IBAL), sources 200 uA into the buffer's
-NMOS diode (IBUF), sources IDAC_I + IDAC_Q = 160 uA into the tail mirror inputs, and makes
-VCM from a replica of the VGA input pair at 600 uA. The trim adds |t| x 1.25 uA to one mirror input
-and an NMOS sink takes the same current from the other. ENA low opens the IREF switch, pulls
-every PMOS gate line to VDD and every NMOS gate line to VSS, and pulls VCM and the balun's
-gate bias to VSS.
+NMOS diode (IBUF) from a mirror of its own, sources IDAC_I + IDAC_Q = 160 uA into the tail
+mirror inputs, and makes VCM from a replica of the VGA input pair at 250 uA. The trim adds
+|t| x 1.25 uA to one mirror input and an NMOS sink takes the same current from the other. ENA
+low opens the IREF switch, pulls every PMOS gate line to VDD and every NMOS gate line to VSS,
+holds VCM at VDD with its replica opened, pulls the balun's gate bias to VSS and opens the
+buffer's header.
 
 The drawn core
 --------------
@@ -238,7 +264,7 @@ the same codes (TRIM 0 with QTRIM 8, and the codes the trim finds), and model_ag
 the difference of the two RMS phase errors. The same bench prints the fitted current of each
 steered DAC group against its units times the mean unit current, an own row (dac_units, 3%) that
 the trim and the refit can't absorb, and the DAC sum IDAC_I + IDAC_Q against 160 uA, which is
-printed only, because the clean design is 6.5% low at ss_cold (Behavioural model note).
+printed only, because the clean design misses 2% at ss_cold (Behavioural model note).
 `make model` carries the records too long for CI (1000 mismatch draws a corner, linearity).
 
 Budgets
@@ -248,7 +274,8 @@ Budgets
 item                    budget                 note
 ======================  =====================  =============================================
 active power, typical   42 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and the cross bleed,
-                                               buffer 5 mA, bias legs about 1.5 mA
+                        and 44 mW at 1.89 V,   buffer 5 mA, bias legs about 1.0 mA
+                        85 C (own row)
 power-down current      3.5 uA (spec 5 uA)     IREF path open, decoder and register leakage
                                                (1.3 uA at ff_hot), and the register's clock
                                                and shadow at 50 MHz when the host leaves CLK
@@ -277,16 +304,22 @@ Benches
 bench           what it runs                                            rows
 ==============  ======================================================  =====================
 function        transient, 16 states of 50 ns at 2.45 GHz, decoder      function_typ,
-                as kit cells                                            function, active_power
+                as kit cells; also prints the slowest state-change      function, active_power,
+                settling and the output common mode                     own row
+                                                                        active_power_hot_high
 trim            one ngspice session: untrimmed sweep, QTRIM and TRIM    phase_error,
                 search at 1.8 V and 25 C, sweep at the corner           phase_error_pretrim,
                                                                         gain_spread, gain_avg,
-                                                                        gain_avg_ff_1v71
+                                                                        gain_avg_ff_1v71, own
+                                                                        row supply_rejection
 wakeup          transient, EN rising in state 0 and in state 3 at       wakeup
                 TRIM -8
 pd              transient on frovec, held in reset, then state 3 at     pd_current
                 TRIM +7 written with EN low, clock stopped and then
-                running at 50 MHz, IREF from VDD; the worst window
+                running at 50 MHz, IREF from VDD, run once with the
+                specified load and once with 10 kohm from each output
+                to 0.75 V; the worst window of the VDD current and the
+                0.75 V source's current
 pattern         transient on frovec, seven writes through LOAD and      own row pattern
                 TLOAD read back from 20 ns windows at 2.45 GHz
 logic           Icarus, every code through ctrl_regs and the decoder    logic_bench,
@@ -294,15 +327,18 @@ logic           Icarus, every code through ctrl_regs and the decoder    logic_be
                 model in ngspice driven by the decoded bits of every
                 state
 model           block runs, fit, the model and the transistor macro's   model_agreement,
-                AC sweep at the same codes                              own row dac_units
+                AC sweep at the same codes, and the model against the   own rows dac_units and
+                fitted blocks state by state                            model_state_agreement
 flow            stock OpenROAD flow of the logic, slow and fast         flow_violations,
                 corners                                                 flow_setup_slack,
                                                                         flow_hold_slack
 iip3            transient, two tones 10 MHz apart                       iip3
 headroom        operating point in every state, devices found by their  own rows headroom
-                nets so the extracted core is judged too                and headroom_ff_1v71
-ports           AC of the RF_IN and output impedances, 0.1 to 10 GHz    rf_in_passive,
-                                                                        output_passive
+                nets so the extracted core is judged too; every         and headroom_ff_1v71
+                current source of bias_dac; prints the IREF pin
+                voltage
+ports           AC of the RF_IN and output impedances, 0.1 to 10 GHz,   rf_in_passive,
+                and the DC conductance of RF_IN                         output_passive
 block benches   qaf_qtrim, balun_qaf, gilbert_phase, out_buffer, each   own rows
                 with its real neighbours from cells/
 ==============  ======================================================  =====================

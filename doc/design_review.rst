@@ -572,3 +572,161 @@ Findings while building the register, the flow and the model
      - The pattern bench holds no reset, writes only states where both paths carry current and
        reads the first write from a 40 ns window (Logic note).
      - pattern bench, row pattern
+
+Review of the built macro
+-------------------------
+
+With every row of the specification met, the built macro was read as a user of it would read
+it: the netlists, the waveforms of the sign-off runs and short decks on the schematic with the
+core extracted. M1 to M9 are the faults found there that no row catches. Each was repaired on
+the schematic, and the figures below are from the ``signoff sim`` runs of that repair (before
+and after, the other blocks as they stood) unless the sign-off run of this landing is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - With EN low the followers stayed on with their gates pulled to VDD by the VGA loads, and
+       OUTP and OUTN floated to 1.64 to 1.88 V against 0.6 V active at ss_hot, so every burst
+       started with a 1.1 V common-mode step. A next stage biasing its inputs at 0.75 V through
+       10 kohm a side drew 113 uA at tt and 146.5 uA at ff_hot. The pd bench missed it, because
+       the specified load has no common-mode path.
+     - high
+     - A PMOS header (240 um, L 0.2 um, gate ENB) in the followers' common drain opens in
+       power-down, so both outputs are high-impedance. L 0.2 um because the 0.15 um device
+       leaked 3.1 uA into outputs held at VSS. Buffer gain -1.27 dB at tt (was -1.10), most of
+       it from the estimate of the follower p-well's junction, wake-up 0 to 1.6 ns later.
+     - pd bench, row pd_current, with a second load case of 10 kohm from each output to
+       0.75 V (3.45 uA at ff_hot, 52 pA from the 0.75 V source; the previous buffer reads
+       146.5 uA on it)
+   * - M2
+     - VDD at 2.45 GHz reached the differential output at -16.7 dB (tt), -13.3 dB (ss_cold),
+       -17.0 dB (ss_hot) and -20.3 dB (ff_hot), worst state. The tail put 0.15 V/V of ripple on
+       its node, and the RF gate behind 40 ohm followed it by 0.09 V/V against 0.02 V/V for the
+       AC-ground gate, so the pair saw a differential drive.
+     - medium
+     - A 200 pF NMOS capacitor (26 x 1000/1 um) holds the tail node at AC ground. Gain moved by
+       0.01 dB and the tail keeps its headroom. Nominal -41.9, -38.2, -41.4 and -47.7 dB, worst
+       of 10 samples -30.9 dB at ss_hot. What is left comes from the VGA loads through
+       mismatch, so the margin over the samples is about 1 dB (Balun and QAF note).
+     - own row supply_rejection (trim bench, at most -30 dB, every corner and sample), run
+       beside gain_avg_ff_1v71
+   * - M3
+     - Read by the headroom bench extended to bias_dac on the previous netlist: the VCM leg's
+       cascode at -73 mV (ss_cold) and -156 mV (ss_hot), the IBUF cascode at -2 mV and the VCM
+       source at -5 mV (ss_hot), and the unit sources at -12 mV (ff_hot) and -19 mV (ff,
+       1.71 V). The headroom row covered no bias_dac device.
+     - medium
+     - Unit and reference cascodes three times their sources' width, steering switches three
+       times wider, VCM from one uncascoded leg, IBUF from its own mirror on 25 uA. The least
+       bias_dac margin is 75 mV and the macro's 63.3 mV (ss_hot).
+     - headroom bench over every current source of bias_dac, rows headroom and
+       headroom_ff_1v71; tests/test_devices.py
+   * - M4
+     - The IREF transmission gate dropped 0.41 V at ss_cold, which left an external reference
+       source 0.47 V.
+     - medium
+     - The switch stays above the diode and is low-VT, its PMOS half 64/1 um (1 um long for its
+       leakage in power-down) and its NMOS half 4/0.15 um. Widening the regular-VT switch gave
+       only 0.25 V, because it sits near threshold at ss_cold. The drop is 0.08 V and the pin
+       sits at 0.79 to 0.92 V.
+     - headroom bench prints the IREF pin voltage at every corner; pd bench; planted fault
+       iref_switch_tied_on (53.3 uA)
+   * - M5
+     - The 200 ohm RF_IN shunt went straight to VSS, so a driver DC-coupled at 0.9 V sank
+       4.5 mA.
+     - medium
+     - A 5 pF MIM in series with the shunt (160 MHz with the 200 ohm). The least real part of
+       the port from 0.1 to 10 GHz falls from 4.1 to 2.6 ohm and stays positive.
+     - ports bench prints the DC conductance of RF_IN (0 in the model); row rf_in_passive
+   * - M6
+     - Active power was 40.6 mW at tt, 1.8 V, 25 C, but 44.5 mW at tt, 1.89 V, 85 C.
+     - medium
+     - The VB copy runs at 25 uA (was 100 uA), VCM at 250 uA (was 600 uA) and held at VDD in
+       power-down so its coupling caps need no recharge, the IBUF mirror on 25 uA, and an
+       unselected trim unit is left open. 43.74 mW at tt, 1.89 V, 85 C, wake-up 73.1 ns at
+       worst. A 200 uA VCM leg would save 0.1 mW more for 14 ns of wake-up and was not taken.
+     - own row active_power_hot_high (function bench at tt, 1.89 V, 85 C), run with the
+       wake-up bench
+   * - M7
+     - model_agreement compared two scalar RMS errors, and in a mismatch sample the block runs
+       and the macro are separate draws (up to 2.04 deg apart at tt), so the model's mismatch
+       behaviour was never checked part by part.
+     - medium
+     - The model bench also sweeps the 16 states on the block circuit the model was fitted
+       from, the same instance and draw, at TRIM 0, QTRIM 8 and the model's trim codes. It
+       prints the RMS over states 1 to 15 of the model's phase relative to state 0 minus the
+       transistors' (worst frequency and code set) and the band of the differences: 0.09 deg
+       nominal and 0.16 to 0.18 deg in two samples at tt (``signoff sim ... model --corner tt
+       --samples 2 --seed 31``).
+     - own row model_state_agreement (1.5 deg, three samples a corner); make model record,
+       every sample
+   * - M8
+     - A change out of an axis state takes about 40 ns to settle, because the idle path's tail
+       starts from no current, and the output common mode steps meanwhile (ss_hot). Users of a
+       beamformer ask for the beam-switching time.
+     - low
+     - None to the circuit. The function bench prints the slowest of its 15 state changes, from
+       the change of the pins to phase within 5 deg and gain within 0.5 dB of the state's last
+       8 ns, and says when a change has not settled within the state.
+     - function bench (settling_ns), datasheet; tests/test_posts.py
+   * - M9
+     - The output common mode spans 0.585 to 0.893 V over the corners and follows VDD, while
+       the datasheet said about 0.75 V. The decoder pins were driven by ideal 100 ps sources in
+       the function, wake-up, iip3 and AC benches.
+     - low
+     - The function bench prints the output common mode over the 16 states at every corner, and
+       the datasheet gives the range. Every macro bench drives the control pins through the
+       host's kit buffers on their own supply (benches/logic/host.spice).
+     - function bench (output_cm_min_v, output_cm_max_v), datasheet; every macro bench
+
+Review of the plan for the repairs
+----------------------------------
+
+The plan for these repairs was read against the specification and the design of record alone,
+and each fault below was worked from the recorded runs.
+P1 and P2 concern the 5-bit mode and the drawn front end, which come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P3
+     - A switch below the IREF diode breaks power-down: the diode's copies keep their sources on
+       VSS, so either the pin sinks the full 50 uA or the balun tail turns on.
+     - high
+     - The switch stays above the diode and is widened (M4).
+     - pd bench, planted fault iref_switch_tied_on; IREF pin voltage in the headroom bench
+   * - P4
+     - Taking about 2 mW from VCM, IBAL and IBUF removes the bias that bought the wake-up (50 uA
+       each gave 161 ns at tt and 190 ns at ss_cold). The row needs only 0.5 mW.
+     - high
+     - About 0.7 mW was taken, the VB copy first, and each cut of VCM was run with the wake-up
+       bench (Integration note): 300 uA pulled to VSS gave 109.8 ns at ss_hot, 250 uA held at
+       VDD 73.1 ns. IBAL keeps its 200 uA.
+     - own row active_power_hot_high with the wake-up bench
+   * - P5
+     - Giving the balun's AC-ground gate the RF gate's termination makes it follow the tail
+       through Cgs, and gain_avg at ff, 1.71 V, 85 C lands at -1.4 to -2.1 dB.
+     - high
+     - Not taken. The tail node is held at AC ground instead (M2), and gain_avg_ff_1v71 moved
+       from -1.00 to -1.00 dB with it.
+     - supply_rejection and gain_avg_ff_1v71 in the same trim runs
+   * - P6
+     - The pd bench read only VDD's current, so an output held at VSS in power-down would pass
+       while the next stage's 0.75 V source supplies 2 x 75 uA.
+     - medium
+     - The pd figure takes the worst of the VDD current and the 0.75 V source's current over
+       both load cases. A scratch copy with the outputs held at VSS reads 148.6 uA at ff_hot.
+     - pd bench, row pd_current

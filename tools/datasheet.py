@@ -35,6 +35,7 @@ PRINTED_ROWS = [
     ("function", ("output_cm_min_v", "output_cm_max_v"), "output common mode over the 16 states (V)", "range"),
     ("function", ("settling_ns",), "state-change settling, slowest of the 15 changes (ns)", "value"),
     ("ports", ("rf_in_dc_conductance_us",), "RF_IN DC conductance, pin held at 0.9 V (uS)", "value"),
+    ("headroom", ("iref_pin_min_v", "iref_pin_max_v"), "IREF pin voltage with 50 uA, every state (V)", "range"),
 ]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 RUN_LOGS = ("run.log", "post.log", "command.log")
@@ -406,10 +407,13 @@ def read_model_record(path):
 # Pins
 
 PINS = {
-    "RF_IN": ("input", "single-ended RF input, AC-coupled and biased inside, from a 50 ohm source"),
-    "OUTP": ("output", "differential output with OUTN, about 0.75 V DC at typical, into 1 kohm || 200 fF"),
+    "RF_IN": ("input", "single-ended RF input from a 50 ohm source, AC-coupled and biased inside, with no DC path "
+              "to either rail"),
+    "OUTP": ("output", "differential output with OUTN into 1 kohm || 200 fF, DC level as in the results. With EN "
+             "low both outputs are high-impedance and may sit anywhere from VSS to VDD"),
     "OUTN": ("output", "differential output with OUTP"),
-    "IREF": ("input", "50 uA reference current into an NMOS diode, through a switch that opens in power-down"),
+    "IREF": ("input", "50 uA reference current into an NMOS diode, through a switch that opens in power-down. The "
+             "pin sits at the voltage given in the results, so the source needs that much compliance"),
     "CLK": ("input", "register clock of 50 MHz, which samples PHASE into a shadow register on every rising edge"),
     "RST_N": ("input", "asynchronous reset, low clears PHASE and TRIM, sets QTRIM to 8 and holds the macro powered down"),
     "LOAD": ("input", "a rising edge at a falling CLK edge copies the shadow register to the phase state"),

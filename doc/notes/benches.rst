@@ -62,3 +62,33 @@ A trim bench run with ``--corner`` and no ``--samples 0`` also runs the samples 
 phase_error row at every corner named, and a row with ``at`` runs at every corner named too, so
 ``make crossed`` passes ``--samples 0`` and its record lists the 1.71 V runs of the crossings
 that are already at 1.71 V twice.
+
+Control pins through the host driver
+------------------------------------
+
+Every bench of the macro drives PHASE, TRIM, QTRIM and EN through the host's kit buffer
+(benches/logic/host.spice, a sky130_fd_sc_hd buf_2 with 20 fF of routing on its own supply
+VDDHOST), as the pd and pattern benches already did. The AC session of the trim, headroom and
+model benches (frovec/macro.py) alters the buffers' inputs, and qaf_qtrim and ports do the same
+in their decks. At DC the buffers give the same rails as the ideal sources, and the trim bench
+at tt and the wake-up bench at ss_hot gave the figures of the previous landing to the last
+digit. In the transients the pins now have the buffer's edges and delay. The block benches that
+drive the decoder's outputs directly (balun_qaf, gilbert_phase, out_buffer) have no macro pins
+and keep their sources.
+
+State changes and output level
+------------------------------
+
+The function bench steps through the 16 states every 50 ns, so its waveform also shows how a
+beam switch settles. frovec/post_function.py takes the phasor of each RF cycle after each of
+the 15 state changes and reports the time from the change of the pins until phase and gain stay
+within 5 deg and 0.5 dB of the response over the state's last 8 ns (settling_ns, and the state
+it happened in). A state that has not settled by then gives a lower bound, which the post
+script says in its output and flags with settling_resolved = 0. Changes out of an axis state
+are the slow ones, because the idle path's tail starts from no current. At tt the slowest was
+the change into state 1, 29.8 ns (``signoff sim signoff/frovec.toml function --corner tt``, the
+previous netlist with the host drivers).
+
+The same run gives the output common mode, the mean of (OUTP + OUTN)/2 over each state's fit
+window, as output_cm_min_v and output_cm_max_v. It moves by about 13 mV from state to state at
+tt and by far more between corners, with VDD and the VGA load's drop.
