@@ -18,7 +18,7 @@ def project(tmp_path):
         (root / path).write_bytes(b"")
     for name in ("frovec_report.json", "gilbert_core_report.json", "corner_record.rst", "model_record.rst"):
         shutil.copy(CASES / name, tmp_path / name)
-    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    shutil.copytree(CASES / "run_folders", tmp_path / "spec")
     return root
 
 

@@ -137,8 +137,28 @@ the trim bench at every corner (its nominal runs in make corners).
 
 In a mismatch sample the block circuit and the macro are separate instances, each with its own
 draws, so the sample's agreement compares two different parts (up to 2.04 deg among the 20 samples
-at tt). The model agreement row is therefore held at the nominal run of each corner, and the
-samples serve only to size the draws of the model record.
+at tt). The model agreement row is therefore held at the nominal run of each corner.
+
+Model against its own instance
+------------------------------
+
+To check the model part by part, the bench also sweeps the 16 states on the block circuit
+itself, the instance the model was fitted from, with the decoder outputs that frovec/model.py
+decodes for each state (BlockChain.state_response). It does so at TRIM 0 and QTRIM 8 and at the
+model's trim codes, at the corner's supply and temperature, and compares the model's sweep on
+the same fit state by state. For each state k from 1 to 15 and each frequency the difference is
+the model's phase of state k relative to state 0 minus the transistors'. The bench prints the RMS
+of that difference over the states at the worst frequency and code set (state_agreement_deg),
+its least and greatest value (state_difference_min_deg and state_difference_max_deg), and the
+transistors' own RMS phase error on the block circuit (chain_error_untrimmed_deg and
+chain_error_trimmed_deg). A common rotation of every state is no disagreement, because the phase
+is taken against state 0.
+
+In the first runs (``signoff sim signoff/frovec.toml model --corner tt --samples 2 --seed 31``)
+the difference was 0.09 deg RMS nominal (band -0.14 to +0.20 deg) and 0.16 to 0.18 deg in the two
+samples (band -0.38 to +0.21 deg), while the same samples' agreement against the macro read 2.05
+to 2.54 deg. The own row model_state_agreement holds the RMS to 1.5 deg at every corner with
+three samples, and the model record gives it for every sample of ``make model``.
 
 The model record (``make model``) gives the RMS phase error after trim over 1000 drawn parts a
 corner. Its worst parts are 1.63, 3.14, 4.67 and 3.65 deg at tt, ss_cold, ss_hot and ff_hot,
