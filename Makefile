@@ -4,6 +4,7 @@ PYTHON ?= python3
 SEED ?= 7
 DECODER := build/decoder
 CTRL_REGS := build/ctrl_regs
+KIT_CELLS := build/kit_cells
 export TMPDIR := /tmp
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -29,8 +30,9 @@ build/.requirements: requirements.txt
 all: decoder
 
 # decoder views: kit cells for AC and operating point, RTL in d_cosim for transients,
-# and the control register as kit cells
-decoder: $(DECODER)/phase_decoder_cells.spice $(DECODER)/phase_decoder_cosim.spice $(CTRL_REGS)/ctrl_regs_cells.spice
+# and the control register as kit cells; both again on the kit cells' extracted layouts
+decoder: $(DECODER)/phase_decoder_cells.spice $(DECODER)/phase_decoder_cosim.spice $(CTRL_REGS)/ctrl_regs_cells.spice \
+	$(KIT_CELLS)/kit_cells_pex.spice $(KIT_CELLS)/phase_decoder_pex.spice $(KIT_CELLS)/ctrl_regs_pex.spice
 
 $(DECODER)/phase_decoder_synth.json: rtl/phase_decoder.sv tools/decoder/synth.tcl
 	mkdir -p $(DECODER)
@@ -45,6 +47,21 @@ $(CTRL_REGS)/ctrl_regs_synth.json: rtl/ctrl_regs.sv tools/decoder/synth.tcl
 
 $(CTRL_REGS)/ctrl_regs_cells.spice: $(CTRL_REGS)/ctrl_regs_synth.json tools/decoder/cells_spice.py
 	$(PYTHON) tools/decoder/cells_spice.py $< $@ --top ctrl_regs
+
+# the power-down bench runs the logic on these, with junction areas and layout capacitance
+$(KIT_CELLS)/kit_cells_pex.spice: $(DECODER)/phase_decoder_cells.spice $(CTRL_REGS)/ctrl_regs_cells.spice layout/kit_cells_pex.tcl
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "the sky130A kit is not under PDK_ROOT"; exit 1; }
+	mkdir -p $(KIT_CELLS)
+	KIT_CELLS="$$(grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*$$' $(DECODER)/phase_decoder_cells.spice $(CTRL_REGS)/ctrl_regs_cells.spice | sort -u)"; \
+	export KIT_CELLS; $(call magic_script,layout/kit_cells_pex.tcl,$(KIT_CELLS)/pex.log)
+
+$(KIT_CELLS)/phase_decoder_pex.spice: $(DECODER)/phase_decoder_synth.json tools/decoder/cells_spice.py
+	mkdir -p $(KIT_CELLS)
+	$(PYTHON) tools/decoder/cells_spice.py $< $@ --cell-prefix pex_
+
+$(KIT_CELLS)/ctrl_regs_pex.spice: $(CTRL_REGS)/ctrl_regs_synth.json tools/decoder/cells_spice.py
+	mkdir -p $(KIT_CELLS)
+	$(PYTHON) tools/decoder/cells_spice.py $< $@ --top ctrl_regs --cell-prefix pex_
 
 $(DECODER)/phase_decoder.vvp: rtl/phase_decoder.sv
 	mkdir -p $(DECODER)

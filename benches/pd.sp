@@ -1,4 +1,4 @@
-frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as kit cells on VDD, with the differential load alone and with a next stage biased at 0.75 V
+frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as the kit cells' extracted layouts on VDD, with the differential load alone and with a next stage biased at 0.75 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/balun.spice
 .include ../cells/qaf.spice
@@ -9,8 +9,9 @@ frovec power-down current: reset held, then a mixed state with trim written and 
 .include ../cells/frovec_core.spice
 .include ../cells/frovec.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../build/decoder/phase_decoder_cells.spice
-.include ../build/ctrl_regs/ctrl_regs_cells.spice
+.include ../build/kit_cells/kit_cells_pex.spice
+.include ../build/kit_cells/phase_decoder_pex.spice
+.include ../build/kit_cells/ctrl_regs_pex.spice
 .include common/fixture.spice
 .include logic/host.spice
 

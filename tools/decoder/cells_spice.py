@@ -68,6 +68,8 @@ def main():
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--kit-spice", default=kit_default)
     parser.add_argument("--top", default="phase_decoder")
+    parser.add_argument("--cell-prefix", default="",
+                        help="put before every kit cell's name, for the extracted copies of layout/kit_cells_pex.tcl")
     args = parser.parse_args()
 
     with open(args.netlist) as handle:
@@ -150,7 +152,7 @@ def main():
         extra = set(connections) - set(orders[kind])
         if extra:
             fail(f"{name} ({kind}) has pins the kit cell lacks: {' '.join(sorted(extra))}")
-        lines.append(f"Xcell{index} {' '.join(nodes)} {kind}")
+        lines.append(f"Xcell{index} {' '.join(nodes)} {args.cell_prefix}{kind}")
 
     # Output drivers
     buffer_pins = orders[OUTPUT_BUFFER]
@@ -160,7 +162,7 @@ def main():
         source = net(drivers_of_output[pin])
         ends = {"A": source, "X": pin}
         nodes = [POWER.get(p) or ends[p] for p in buffer_pins]
-        lines.append(f"Xout_{pin} {' '.join(nodes)} {OUTPUT_BUFFER}")
+        lines.append(f"Xout_{pin} {' '.join(nodes)} {args.cell_prefix}{OUTPUT_BUFFER}")
 
     # Constants
     tie_pins = orders[TIE]
@@ -168,11 +170,12 @@ def main():
         ends = {"HI": node if bit == "1" else f"{node}_spare",
                 "LO": node if bit == "0" else f"{node}_spare"}
         nodes = [POWER.get(p) or ends[p] for p in tie_pins]
-        lines.append(f"Xtie_{node} {' '.join(nodes)} {TIE}")
+        lines.append(f"Xtie_{node} {' '.join(nodes)} {args.cell_prefix}{TIE}")
 
     header = " ".join(pins_in + pins_out + ["VDD", "VSS"])
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.top} as sky130_fd_sc_hd cells, from {os.path.basename(args.netlist)}\n")
+        kind = "extracted sky130_fd_sc_hd cells" if args.cell_prefix else "sky130_fd_sc_hd cells"
+        handle.write(f"* {args.top} as {kind}, from {os.path.basename(args.netlist)}\n")
         handle.write(f".subckt {args.top} {header}\n")
         handle.write("\n".join(lines) + "\n")
         handle.write(f".ends {args.top}\n")
