@@ -48,9 +48,10 @@ out_buffer        cells/out_buffer.spice      low-VT NMOS followers with body at
 phase_decoder     rtl/phase_decoder.sv        combinational decode, synthesised to sky130_fd_sc_hd
 frovec_core       cells/frovec_core.spice     the blocks above and the decoder, with wire loads
                                               between blocks
-ctrl_regs         rtl/ctrl_regs.sv            PHASE shadow on CLK and transfer on LOAD, TRIM and QTRIM
-                                              on TLOAD, asynchronous reset from RST_N, synthesised to
-                                              sky130_fd_sc_hd (16 flip-flops and one AND gate)
+ctrl_regs         rtl/ctrl_regs.sv            PHASE shadow on CLK behind a clock gate that opens only
+                                              for a new code, transfer on LOAD, TRIM and QTRIM on
+                                              TLOAD, asynchronous reset from RST_N, synthesised to
+                                              sky130_fd_sc_hd (16 flip-flops, the gate, 6 gates)
 frovec            cells/frovec.spice          ctrl_regs in front of frovec_core, with wire loads
                                               between them
 ================  ==========================  ===========================================================
@@ -178,6 +179,7 @@ the pins. The clock may run in power-down.
 pin              direction  description
 ===============  =========  ===============================================================
 CLK              input      50 MHz, PHASE is sampled into the shadow on every rising edge
+                            (edges that would not change the shadow are gated off)
 LOAD             input      a rising edge moves the shadow to the decoder
 TLOAD            input      a rising edge takes TRIM and QTRIM into the decoder
 RST_N            input      0 resets asynchronously to state 0, TRIM 0 and QTRIM 8, and holds
@@ -247,7 +249,8 @@ fast corners and a 5% derate. The SDC declares CLK, LOAD and TLOAD as 50 MHz clo
 rising at the falling CLK edge, and the bench fails on any unconstrained endpoint. The flow
 rows hold the router's violations and the worst setup and hold slack of both corners
 (doc/notes/flow.rst). The macro's benches simulate the synthesised netlist as kit cells, not
-the routed one.
+the routed one, and the pd bench takes those cells from their extracted layouts, so their
+junctions and wiring draw their share of the clock current.
 
 Model
 -----
@@ -276,10 +279,10 @@ item                    budget                 note
 active power, typical   42 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and the cross bleed,
                         and 44 mW at 1.89 V,   buffer 5 mA, bias legs about 1.0 mA
                         85 C (own row)
-power-down current      3.5 uA (spec 5 uA)     IREF path open, decoder and register leakage
-                                               (1.3 uA at ff_hot), and the register's clock
-                                               and shadow at 50 MHz when the host leaves CLK
-                                               running (2.1 uA more, pd bench)
+power-down current      3.5 uA (spec 5 uA)     IREF path open, leakage of the whole macro
+                                               (0.65 uA at ff_hot), and the shadow's clock
+                                               gate at 50 MHz when the host leaves CLK
+                                               running (0.8 uA more, pd bench)
 average gain            at least -1.0 dB on    balun and QAF about -4.5 dB, VGA about
                         the schematic and      +10 dB on an axis state, law loss, buffer
                         -1.5 dB on the         -1.2 dB. Extraction of the core takes about
@@ -314,7 +317,8 @@ trim            one ngspice session: untrimmed sweep, QTRIM and TRIM    phase_er
                                                                         row supply_rejection
 wakeup          transient, EN rising in state 0 and in state 3 at       wakeup
                 TRIM -8
-pd              transient on frovec, held in reset, then state 3 at     pd_current
+pd              transient on frovec, register and decoder on the kit    pd_current
+                cells' extracted layouts, held in reset, then state 3 at
                 TRIM +7 written with EN low, clock stopped and then
                 running at 50 MHz, IREF from VDD, run once with the
                 specified load and once with 10 kohm from each output

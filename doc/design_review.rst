@@ -685,6 +685,12 @@ and after, the other blocks as they stood) unless the sign-off run of this landi
        the datasheet gives the range. Every macro bench drives the control pins through the
        host's kit buffers on their own supply (benches/logic/host.spice).
      - function bench (output_cm_min_v, output_cm_max_v), datasheet; every macro bench
+   * - M10
+     - With CLK at 50 MHz in power-down the shadow flip-flops drew 5.73 uA at ff_hot on
+       the kit cells' extracted layouts.
+     - high
+     - A clock gate passes the shadow's clock only for a new code, 1.43 uA.
+     - row pd_current
 
 Review of the plan for the repairs
 ----------------------------------

@@ -80,15 +80,14 @@ def compile_view(folder, view, bench):
     """Icarus image of one bench on the RTL or on the synthesised cells."""
     wrapper = folder / f"dut_{view}.sv"
     wrapper.write_text(dut_wrapper(split_ports=(view == "cells")))
-    if view == "rtl":
-        sources, defines = RTL, []
-    else:
-        sources, defines = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", *NETLISTS], KIT_DEFINES
+    # The RTL instantiates the kit's clock gate, so both views read the kit's models.
+    kit = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    sources = kit + (RTL if view == "rtl" else NETLISTS)
     for source in [*sources, BENCHES / f"{bench}.sv"]:
         if not source.is_file():
             raise LogicBenchError(f"{source} is missing")
     image = folder / f"{bench}_{view}.vvp"
-    run(["iverilog", "-g2012", *defines, "-s", bench, "-o", str(image), str(BENCHES / f"{bench}.sv"), str(wrapper),
+    run(["iverilog", "-g2012", *KIT_DEFINES, "-s", bench, "-o", str(image), str(BENCHES / f"{bench}.sv"), str(wrapper),
          *map(str, sources)], folder, f"iverilog_{bench}_{view}")
     return image
 

@@ -6,6 +6,8 @@
 // only on LOAD. TRIM and QTRIM are taken straight from their pins on a rising
 // TLOAD edge. RST_N low clears the state and TRIM, sets QTRIM to mid-scale and
 // holds EN low, and EN passes around the registers so no edge adds to wake-up.
+// The shadow's clock is gated off while the shadow already holds PHASE_IN, so
+// a clock left running with static pins costs one gate's clock current.
 module ctrl_regs (
     input  logic       CLK,
     input  logic       RST_N,
@@ -24,9 +26,24 @@ module ctrl_regs (
     localparam logic [3:0] QTRIM_RESET = 4'd8;
 
     logic [3:0] phase_shadow;
+    logic       shadow_stale;
+    logic       shadow_clock;
+
+    // Shadow clock gate
+    // An edge is only let through when it would change the shadow, so the gate
+    // changes no state the register holds. The kit's latch-based gate is used
+    // because a bare AND would pass a pin change during the high phase of CLK as
+    // an extra edge.
+    assign shadow_stale = PHASE_IN != phase_shadow;
+
+    sky130_fd_sc_hd__dlclkp_1 shadow_gate (
+        .CLK (CLK),
+        .GATE(shadow_stale),
+        .GCLK(shadow_clock)
+    );
 
     // Phase shadow
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge shadow_clock or negedge RST_N) begin
         if (!RST_N) phase_shadow <= 4'd0;
         else        phase_shadow <= PHASE_IN;
     end

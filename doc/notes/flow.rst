@@ -63,24 +63,25 @@ Results
 -------
 
 One run of ``python3 tools/flow/run_flow.py`` on this landing, on the routed layout with the
-flow's OpenRCX extraction, gave these figures. ``signoff sim`` of the flow bench gave the same.
+flow's OpenRCX extraction, gave these figures.
 
 =========  ===========  ==========
 corner     setup slack  hold slack
 =========  ===========  ==========
-slow       0.733 ns     0.459 ns
-fast       1.552 ns     0.216 ns
+slow       0.691 ns     0.195 ns
+fast       1.538 ns     0.133 ns
 =========  ===========  ==========
 
-The detailed router left no violation (it had 12 after its first pass). The layout holds
-16 flip-flops, 23 logic cells, 48 buffers that the flow put on the ports and in for hold
-repair, and 10 clock buffers, 1345 um2 of cells at 29% of a 69 um by 68 um core. The flow took
-2.1 minutes of wall time and 2.6 CPU-minutes on two cores.
+The detailed router left no violation (it had 21 after its first pass). The layout holds
+16 flip-flops, the shadow's clock gate, 28 logic cells, 48 buffers that the flow put on the
+ports and in for hold repair, and 10 clock buffers, 1405 um2 of cells at 30% of a 69 um by
+68 um core. The flow took 2.3 minutes of wall time on two cores.
 
-The least setup slack is the path from RST_N through the EN gate to ENB. The gate is there so
-that EN passes around the registers, and the path counts from a CLK edge to the next LOAD edge,
-half a period less both budgets. The least hold slack is the removal of RST_N at the TLOAD
-registers at the fast corner, after the flow's hold buffers.
+The least setup slack is the recovery of RST_N at the PHASE register against LOAD at the slow
+corner, from a CLK edge with the 4 ns input budget and the flow's hold buffer on RST_N. The
+least hold slack is the removal of RST_N at the shadow at the fast corner, whose clock arrives
+late by the delay of its gate and clock tree. The gate's enable is timed against CLK like any
+register input, with 13.39 ns of setup and 0.60 ns of hold slack at worst.
 
 What is not checked
 -------------------
@@ -89,4 +90,5 @@ The flow's own ``make lvs`` fails as installed, so the routed layout has no LVS 
 GDS goes through no DRC deck other than the router's own rules. The platform's OpenRCX rules
 have one corner, so both sessions read the same nominal extraction rather than a maximum and a
 minimum one. The layout is not used by any bench of the macro, which simulate the synthesised
-cells with estimated wire loads.
+cells with estimated wire loads between the register and the decoder (the pd bench on the kit
+cells' extracted layouts, the others on the kit's plain cell netlists).

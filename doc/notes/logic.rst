@@ -11,8 +11,16 @@ The host changes the pins 2 ns after a rising CLK edge and raises LOAD or TLOAD 
 edge, so the shadow has half a period to settle on either side of the strobe. PHASE_IN may
 already carry the next code when LOAD rises, but TRIM_IN and QTRIM_IN must hold until TLOAD has
 risen, because they have no shadow. LOAD and TLOAD clock their registers directly, with no
-enable mux, which keeps the register at 16 flip-flops and one gate (15 dfrtp_1, one dfstp_1 for
-QTRIM[3], one and2_0, 408 um2 in Yosys' count with the typical Liberty).
+enable mux.
+
+The shadow's clock passes through the kit's clock gate (dlclkp_1), which lets an edge through
+only while PHASE_IN differs from the shadow. A held-back edge would have written the value the
+shadow already holds, so the register behaves exactly as if every edge reached it. With the pins
+static, as in power-down, the shadow's flip-flops see no clock, and only the gate's own clock
+inverters switch. A write in power-down still lands, because a new code on PHASE_IN opens the gate
+for the next edge. The register is 16 flip-flops, the gate, four xnor2 and a nand4 for the
+comparison and the EN gate (15 dfrtp_1, one dfstp_1 for QTRIM[3], dlclkp_1, and2_0, 467 um2 in
+Yosys' count with the typical Liberty).
 
 We check it three ways:
 
@@ -118,6 +126,18 @@ The power-down deck first checked the loaded state with ``let written = (phase_q
 In a ``.control`` block ``>`` is an output redirect, so ngspice stopped with "ambiguous output
 redirect" and the deck printed no figure. It uses ``gt``, ``lt`` and ``and`` now.
 
+The shadow's clock in power-down
+--------------------------------
+
+The pd bench first simulated the register and the decoder from the kit's plain cell netlists,
+whose devices carry no junction areas and no layout capacitance, and read 2.77 uA at ff_hot with
+CLK at 50 MHz. Run on the kit cells' extracted layouts, it read 5.73 uA against 5 uA, with
+0.65 uA once the clock stopped. The cause was the four shadow flip-flops, which took every CLK
+edge whatever EN was. Their internal clock nodes switch about 13 fF each per cycle, 5.1 uA
+in all at 1.89 V and 50 MHz. The fix is the clock gate described above, which holds the shadow's
+clock while the shadow already holds PHASE_IN. The same run then read 1.43 uA. A gate on EN
+alone was not taken, because a LOAD in power-down would then copy a stale shadow.
+
 Results
 -------
 
@@ -135,13 +155,14 @@ ss_hot   +1.8        -6.2         -3.33     +3.94     +3.60      -6.85     304
 ff_hot   -4.6        +1.8         -5.50     +6.30     +2.23      -4.54     300
 =======  ==========  ===========  ========  ========  =========  ========  ==========
 
-The power-down bench at ff_hot gave 1.08 uA held in reset and 1.34 uA with state 3, TRIM +7
-and QTRIM 8 written and EN low (184 s of CPU). A review of the plan showed that a host may
-leave CLK running in power-down, where the shadow and its clock input draw current of their
-own, so the bench now has a third window with CLK at 50 MHz. It reads 3.45 uA at ff_hot
-(``signoff sim signoff/frovec.toml pd --corner ff_hot``, schematic with the core extracted), and
-the row takes the worst of the three windows. The routed netlist's clock buffer is not in that
-figure, because the benches simulate the synthesised cells.
+The power-down bench runs the register and the decoder on the kit cells' extracted layouts
+(layout/kit_cells_pex.tcl, junction areas and capacitance only). At ff_hot it gave 0.35 uA held
+in reset, 0.65 uA with state 3, TRIM +7 and QTRIM 8 written and EN low, and 1.43 uA with CLK
+at 50 MHz (``signoff sim signoff/frovec.toml pd --corner ff_hot``, schematic blocks with the core
+extracted, 659 s of wall time). The row takes the worst of the three windows. The benches
+simulate the synthesised cells, not the routed netlist. In the routed logic the CLK port drives
+only the gate's clock pin, and the flow's clock buffers sit behind the gate, where they hold
+still in power-down; their leakage is not simulated.
 
 The logic bench (``signoff sim signoff/frovec.toml logic --out build/logic_model/run -j 1``)
 found no failed check of 233128 in the walk (116564 on the RTL and as many on the cells), no
