@@ -49,7 +49,8 @@ def test_known_report_gives_known_table(project):
         "| `phase_error_pretrim` | RMS phase error before trim, printed only | none, printed only | 4.2 to 13.5 deg "
         "| 2 runs | extracted core | printed |",
         "| `gain_avg` | average gain | at least -2 dB | -2.7 dB | ss_hot | extracted core | missed, pending |",
-        "| `iip3` | IIP3 | at least 0 dBm | -0.89 dBm | tt | extracted core | missed, stretch |",
+        "| `iip3` | IIP3. In state 2, from two tones 10 MHz apart. State 0 misses the stretch | at least 0 dBm "
+        "| -0.89 dBm | tt | extracted core | missed, stretch |",
         "| `model_agreement` | model against transistors | at most 1.5 deg | none | none | no bench yet "
         "| not measured, pending |",
         "| `flow_setup_slack` | worst setup slack of the routed logic | at least 0 ns | 0.7331 ns | tt "

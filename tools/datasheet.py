@@ -28,6 +28,19 @@ CORNER_ROWS = [
     ("wakeup", "wakeup_ns", "wake-up (ns)", "greatest"),
 ]
 RECORD_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+# conditions of a row that its description in the limits leaves out
+ROW_CONDITIONS = {
+    "iip3": "In state 2, from two tones 10 MHz apart. State 0 misses the stretch",
+    "pd_current": "The worst of three windows (held in reset, a state and both trims written with CLK stopped, "
+                  "and CLK at 50 MHz with the code pins static) and of two loads (the specified one, and 10 kohm "
+                  "from each output to 0.75 V, whose source's current counts too), with the register and decoder "
+                  "on the kit cells' extracted layouts",
+}
+# The records are not run again by make test. Remove this once make corners and make model have
+# been run on the circuit that the sign-off run simulates.
+RECORDS_CIRCUIT = ("The corner and model records were made on the circuit before the balun's tail was held at AC "
+                   "ground with the RF_IN shunt DC-blocked, the output buffer got its power-down header and the "
+                   "bias DAC was resized, and have not been run again since.")
 MODEL_TABLES = ("Fit and agreement", "State by state", "Mismatch draws")
 # figures the benches print beside their rows, read from the run folders of the sign-off run:
 # bench, figures, label, and how the corner's value is shown
@@ -279,7 +292,10 @@ def row_results(report_path, config_name, config, views):
             if "min" not in spec and "max" not in spec and measured["range"]:
                 count, least, greatest = measured["range"]
                 worst, where = f"{float(least):.4g} to {float(greatest):.4g}{unit}", f"{count} runs"
-        rows.append(Row(name, spec.get("about", ""), limit_text(spec), worst, where, view, status))
+        about = spec.get("about", "")
+        if name in ROW_CONDITIONS:
+            about = f"{about}. {ROW_CONDITIONS[name]}"
+        rows.append(Row(name, about, limit_text(spec), worst, where, view, status))
     return report, rows
 
 
@@ -560,7 +576,8 @@ def render(sources):
 
     views_text = ("The view column says what was simulated. The extracted core is gilbert_core from its extracted "
                   "layout (capacitance only, parallel fingers merged) with every other block from its schematic "
-                  "and estimated wire loads. A schematic row has no drawn block in its bench.")
+                  "and estimated wire loads. A schematic row has no drawn block in its bench. The logic runs as "
+                  "the kit's cells, which the pd bench takes from their extracted layouts.")
     out += ["## Results", "",
             f"From `signoff run signoff/frovec.toml` (signoff {macro_report['version']}, verdict "
             f"{macro_report['verdict']}, report written {sources['macro_stamp']}) and `signoff run "
@@ -586,7 +603,8 @@ def render(sources):
     out += ["## Corners and mismatch", "",
             f"From the corner record (doc/corner_record.rst, written {record_written}). "
             f"Each corner has its nominal run and {samples} mismatch samples on the extracted core, and the "
-            "wake-up bench runs once at each corner. A figure is given as its mean and its worst.", "",
+            "wake-up bench runs once at each corner. A figure is given as its mean and its worst. "
+            + RECORDS_CIRCUIT, "",
             _table(["figure", *RECORD_CORNERS],
                    [(label, *(_record_cell(tables[(bench, corner)][figure], side) for corner in RECORD_CORNERS))
                     for bench, figure, label, side in CORNER_ROWS]), "",
