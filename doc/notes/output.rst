@@ -92,24 +92,24 @@ level in power-down, VSS included, shows up in the figure. Each pass prints its 
 every window.
 
 =====================================  ===========  ===========  ===========  ===========
-pd bench, schematic, core extracted    tt           tt           ff_hot       ff_hot
-                                       VDD (uA)     vnext (pA)   VDD (uA)     vnext (pA)
+pd bench, schematic blocks, core and   tt           tt           ff_hot       ff_hot
+kit cells extracted                    VDD (uA)     vnext (pA)   VDD (uA)     vnext (pA)
 =====================================  ===========  ===========  ===========  ===========
-held in reset, differential load       0.017        1.2          1.077        0.05
-written, EN low, differential load     0.010        1.2          1.341        0.05
-CLK at 50 MHz, differential load       1.831        1.2          3.451        0.05
-held in reset, 10 kohm to 0.75 V       0.017        18.8         1.077        51.5
-written, EN low, 10 kohm to 0.75 V     0.010        16.5         1.341        51.2
-CLK at 50 MHz, 10 kohm to 0.75 V       1.831        16.2         3.451        52.0
+held in reset, differential load       0.003        1.2          0.347        0.05
+written, EN low, differential load     0.014        1.2          0.654        0.05
+CLK at 50 MHz, differential load       0.720        1.2          1.432        0.05
+held in reset, 10 kohm to 0.75 V       0.003        13.1         0.347        51.9
+written, EN low, 10 kohm to 0.75 V     0.014        12.0         0.655        55.4
+CLK at 50 MHz, 10 kohm to 0.75 V       0.720        15.5         1.432        52.8
 =====================================  ===========  ===========  ===========  ===========
 
 The runs were ``signoff sim signoff/frovec.toml pd --corner ff_hot`` and ``--corner tt``. In the
 first pass vnext's current is only what flows through the two 1 Tohm resistors.
 
 With only the differential load the outputs float to where the header and sink leakages
-balance, 0.13 V at tt and 0.77 V at ff_hot. With the 0.75 V bias they sit at 0.75 V. The same
-bench with the buffer of the previous design reads 146.5 uA at ff_hot, 143 uA of it through vnext
-with the outputs at 1.47 V, and the planted fault iref_switch_tied_on reads 53.9 uA.
+balance, 0.13 V at tt and 0.77 V at ff_hot. With the 0.75 V bias they sit at 0.75 V. With the
+buffer of the previous design the bench, then on the kit's plain cell netlists, read 146.5 uA at
+ff_hot, 143 uA of it through vnext with the outputs at 1.47 V.
 
 Wake-up
 -------
