@@ -292,11 +292,11 @@ average gain            at least -1.0 dB on    balun and QAF about -4.5 dB, VGA 
 gain spread             1.0 dB (spec 2.0 dB)
 RMS phase error         5 deg (spec 8 deg)     QAF after QTRIM, drift, DAC steps, path phase
 wake-up                 100 ns (spec 150 ns)   slewing gate lines in series
-CI time, 8 cores        30 minutes             the 45 trim runs (about 80 s each), function,
-                                               wake-up, pattern and iip3 (up to about 7
-                                               minutes each at ss_hot) set it; 23.6 minutes
-                                               measured on an idle machine (README); longer
-                                               sweeps are make targets with committed
+CI time, 8 cores        30 minutes             the 45 trim runs (up to about 3 minutes
+                                               each), function, wake-up, pattern, iip3 and pd
+                                               (up to about 10 minutes each) set it; 40.1
+                                               minutes measured, over the budget (README);
+                                               longer sweeps are make targets with committed
                                                records
 ======================  =====================  =============================================
 

@@ -36,11 +36,11 @@ ROW_CONDITIONS = {
                   "from each output to 0.75 V, whose source's current counts too), with the register and decoder "
                   "on the kit cells' extracted layouts",
 }
-# The records are not run again by make test. Remove this once make corners and make model have
-# been run on the circuit that the sign-off run simulates.
-RECORDS_CIRCUIT = ("The corner and model records were made on the circuit before the balun's tail was held at AC "
-                   "ground with the RF_IN shunt DC-blocked, the output buffer got its power-down header and the "
-                   "bias DAC was resized, and have not been run again since.")
+# make test does not run make corners again. Remove this once it has been run on the circuit that
+# the sign-off run simulates.
+RECORDS_CIRCUIT = ("The corner record, and the plots drawn from its runs, were made on the circuit before the "
+                   "balun's tail was held at AC ground with the RF_IN shunt DC-blocked, the output buffer got its "
+                   "power-down header and the bias DAC was resized, and have not been run again since.")
 MODEL_TABLES = ("Fit and agreement", "State by state", "Mismatch draws")
 # figures the benches print beside their rows, read from the run folders of the sign-off run:
 # bench, figures, label, and how the corner's value is shown

@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="run folder of the ports bench, holding ports_input.raw")
     parser.add_argument("--out", type=Path, default=Path("doc/plots/ports_wideband.png"))
-    parser.add_argument("--title", default="frovec state 0, tt, schematic, ports bench, drawn by tools/plot_ports.py")
+    parser.add_argument("--title", default="frovec state 0, tt, extracted core, ports bench, drawn by tools/plot_ports.py")
     arguments = parser.parse_args()
     plot = rawfile.read(arguments.run / "ports_input.raw")[0]
     frequencies = plot.scale.real

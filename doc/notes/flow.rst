@@ -63,7 +63,8 @@ Results
 -------
 
 One run of ``python3 tools/flow/run_flow.py`` on this landing, on the routed layout with the
-flow's OpenRCX extraction, gave these figures.
+flow's OpenRCX extraction, gave these figures. The flow bench of the CI run named in the README
+gave the same.
 
 =========  ===========  ==========
 corner     setup slack  hold slack

@@ -160,11 +160,14 @@ samples (band -0.38 to +0.21 deg), while the same samples' agreement against the
 to 2.54 deg. The own row model_state_agreement holds the RMS to 1.5 deg at every corner with
 three samples, and the model record gives it for every sample of ``make model``.
 
-The model record (``make model``) gives the RMS phase error after trim over 1000 drawn parts a
-corner. Its worst parts are 1.63, 3.14, 4.67 and 3.65 deg at tt, ss_cold, ss_hot and ff_hot,
-against 1.28, 3.01, 4.59 and 3.31 deg over the 51 transistor runs of each corner in the corner
-record written 2026-12-20 08:13 UTC (make corners). The model's two-tone IIP3 in state 2 at tt is 0.12 dBm,
-against 0.19 dBm from the transistor bench in the model record's runs.
+The model record (``make model``, written 2026-12-21 04:25 UTC on the present circuit) gives the
+RMS phase error after trim over 1000 drawn parts a corner. Its worst parts are 1.92, 3.25, 4.71
+and 3.86 deg at tt, ss_cold, ss_hot and ff_hot. The corner record written 2026-12-20 08:13 UTC
+(make corners), on the circuit before the balun, output buffer and bias DAC changes, has 1.28,
+3.01, 4.59 and 3.31 deg over the 51 transistor runs of each corner. The model's two-tone IIP3 in
+state 2 at tt is 1.41 dBm, against 0.01 dBm from the transistor bench in the model record's runs,
+so the model reads the present circuit's linearity 1.4 dB high. Before those changes the two
+were 0.12 and 0.19 dBm.
 
 DAC sum off by more than 2%
 ---------------------------

@@ -26,10 +26,10 @@ and the quads' polarities.
 
 | pin | direction | description |
 |---|---|---|
-| `RF_IN` | input | single-ended RF input, AC-coupled and biased inside, from a 50 ohm source |
-| `OUTP` | output | differential output with OUTN, about 0.75 V DC at typical, into 1 kohm || 200 fF |
+| `RF_IN` | input | single-ended RF input from a 50 ohm source, AC-coupled and biased inside, with no DC path to either rail |
+| `OUTP` | output | differential output with OUTN into 1 kohm || 200 fF, DC level as in the results. With EN low both outputs are high-impedance and may sit anywhere from VSS to VDD |
 | `OUTN` | output | differential output with OUTP |
-| `IREF` | input | 50 uA reference current into an NMOS diode, through a switch that opens in power-down |
+| `IREF` | input | 50 uA reference current into an NMOS diode, through a switch that opens in power-down. The pin sits at the voltage given in the results, so the source needs that much compliance |
 | `CLK` | input | register clock of 50 MHz, which samples PHASE into a shadow register on every rising edge |
 | `RST_N` | input | asynchronous reset, low clears PHASE and TRIM, sets QTRIM to 8 and holds the macro powered down |
 | `LOAD` | input | a rising edge at a falling CLK edge copies the shadow register to the phase state |
@@ -72,53 +72,65 @@ with the code.
 
 ## Results
 
-From `signoff run signoff/frovec.toml` (signoff 1.6c, verdict PASS, report written 2026-12-20 10:49 UTC) and `signoff run signoff/gilbert_core.toml` (verdict PASS, report written 2026-12-20 10:49 UTC). Where gives the corner, and the mismatch sample where the row has samples. Rows marked pending stood in signoff/pending with their reason at the time of the run.
+From `signoff run signoff/frovec.toml` (signoff 1.6c, verdict PASS, report written 2026-12-21 03:54 UTC) and `signoff run signoff/gilbert_core.toml` (verdict PASS, report written 2026-12-21 03:55 UTC). Where gives the corner, and the mismatch sample where the row has samples. Rows marked pending stood in signoff/pending with their reason at the time of the run.
 
-The view column says what was simulated. The extracted core is gilbert_core from its extracted layout (capacitance only, parallel fingers merged) with every other block from its schematic and estimated wire loads. A schematic row has no drawn block in its bench.
+The view column says what was simulated. The extracted core is gilbert_core from its extracted layout (capacitance only, parallel fingers merged) with every other block from its schematic and estimated wire loads. A schematic row has no drawn block in its bench. The logic runs as the kit's cells, which the pd bench takes from their extracted layouts.
 
 | row | what | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
 | `function_typ` | steps from state k-1 to k within 22.5 +/- 11.25 deg with gain within 3 dB of the mean, 2.45 GHz, untrimmed | at least 16 states | 16 states | tt | extracted core | met |
 | `function` | steps from state k-1 to k within 22.5 +/- 11.25 deg with gain within 3 dB of the mean, 2.45 GHz, untrimmed | at least 16 states | 16 states | tt | extracted core | met |
-| `phase_error` | RMS phase error against 22.5-deg steps from state 0, worst of 2.40 to 2.50 GHz, trim codes found at 1.8 V and 25 C and held | at most 8 deg | 4.174 deg | ss_hot sample 8 | extracted core | met |
-| `phase_error_pretrim` | the same RMS phase error untrimmed, printed only | none, printed only | 2.015 to 9.389 deg | 4 runs | extracted core | printed |
-| `gain_spread` | RMS deviation of the 16 state gains from their mean at 2.45 GHz | at most 2 dB | 0.5412 dB | ff_hot | extracted core | met |
-| `gain_avg` | mean of the 16 state gains at 2.45 GHz, differential output over the RF_IN pin voltage | at least -2 dB | -0.3461 dB | ff_hot | extracted core | met |
-| `wakeup` | EN rise to phase within 5 deg and gain within 0.5 dB of settled | at most 150 ns | 81.22 ns | ss_hot | extracted core | met |
-| `pd_current` | VDD current with EN low and IREF sourced from VDD, taken from a transient | at most 5 uA | 3.451 uA | ff_hot | extracted core | met |
-| `active_power` | VDD power with EN high, worst state | at most 44 mW | 40.64 mW | tt | extracted core | met |
-| `iip3` | two tones at 2.45 GHz, input referred to the available power of the 50-ohm source | at least 0 dBm | 0.19 dBm | tt | extracted core | met, stretch |
-| `model_agreement` | model RMS phase error minus transistor RMS phase error, magnitude, same corner | at most 1.5 deg | 0.4338 deg | ss_hot | model | met |
+| `phase_error` | RMS phase error against 22.5-deg steps from state 0, worst of 2.40 to 2.50 GHz, trim codes found at 1.8 V and 25 C and held | at most 8 deg | 4.918 deg | ss_hot sample 9 | extracted core | met |
+| `phase_error_pretrim` | the same RMS phase error untrimmed, printed only | none, printed only | 2.027 to 9.4 deg | 4 runs | extracted core | printed |
+| `gain_spread` | RMS deviation of the 16 state gains from their mean at 2.45 GHz | at most 2 dB | 0.5433 dB | ff_hot | extracted core | met |
+| `gain_avg` | mean of the 16 state gains at 2.45 GHz, differential output over the RF_IN pin voltage | at least -2 dB | -0.5098 dB | ff_hot | extracted core | met |
+| `wakeup` | EN rise to phase within 5 deg and gain within 0.5 dB of settled | at most 150 ns | 86.53 ns | ss_hot | extracted core | met |
+| `pd_current` | VDD current with EN low and IREF sourced from VDD, taken from a transient. The worst of three windows (held in reset, a state and both trims written with CLK stopped, and CLK at 50 MHz with the code pins static) and of two loads (the specified one, and 10 kohm from each output to 0.75 V, whose source's current counts too), with the register and decoder on the kit cells' extracted layouts | at most 5 uA | 1.432 uA | ff_hot | extracted core | met |
+| `active_power` | VDD power with EN high, worst state | at most 44 mW | 40.06 mW | tt | extracted core | met |
+| `iip3` | two tones at 2.45 GHz, input referred to the available power of the 50-ohm source. In state 2, from two tones 10 MHz apart. State 0 misses the stretch | at least 0 dBm | 0.01 dBm | tt | extracted core | met, stretch |
+| `model_agreement` | model RMS phase error minus transistor RMS phase error, magnitude, same corner | at most 1.5 deg | 0.4635 deg | ss_hot | model | met |
 | `logic_bench` | failed checks of the self-checking logic bench | at most 0 checks | 0 checks | tt | RTL and kit cells (Icarus) | met |
 | `logic_reset` | outputs not 0 or 1 after reset, Icarus | at most 0 outputs | 0 outputs | tt | RTL and kit cells (Icarus) | met |
 | `flow_violations` | routing DRC violations of the logic after the stock OpenROAD flow | at most 0 violations | 0 violations | tt | routed logic (OpenRCX) | met |
-| `flow_setup_slack` | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.7331 ns | tt | routed logic (OpenRCX) | met |
-| `flow_hold_slack` | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.2161 ns | tt | routed logic (OpenRCX) | met |
-| `headroom` | least VDS - VDSAT of the quads, input pairs, tail devices, buffer sinks and balun, every state | at least 0.05 V | 0.0631 V | ss_hot | extracted core | met |
-| `gain_avg_ff_1v71` | mean of the 16 state gains at 2.45 GHz, ff, 1.71 V, 85 C | at least -2 dB | -0.9981 dB | ff_hot vdd=1.71 | extracted core | met |
-| `headroom_ff_1v71` | least VDS - VDSAT as in the headroom row, ff, 1.71 V, 85 C | at least 0.05 V | 0.0755 V | ff_hot vdd=1.71 | extracted core | met |
-| `qaf_quadrature_low` | signed Q-I phase at the best QTRIM code, 2.45 GHz, searched at the corner | at least 88 deg | 89.85 deg | ss_hot | extracted core | met |
+| `flow_setup_slack` | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.6911 ns | tt | routed logic (OpenRCX) | met |
+| `flow_hold_slack` | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.1333 ns | tt | routed logic (OpenRCX) | met |
+| `headroom` | least VDS - VDSAT of the quads, input pairs, tail devices, buffer sinks and balun, every state | at least 0.05 V | 0.0633 V | ss_hot | extracted core | met |
+| `gain_avg_ff_1v71` | mean of the 16 state gains at 2.45 GHz, ff, 1.71 V, 85 C | at least -2 dB | -1.134 dB | ff_hot vdd=1.71 | extracted core | met |
+| `headroom_ff_1v71` | least VDS - VDSAT as in the headroom row, ff, 1.71 V, 85 C | at least 0.05 V | 0.075 V | ff_hot vdd=1.71 | extracted core | met |
+| `supply_rejection` | V(OUTP) - V(OUTN) per volt on VDD at 2.45 GHz, RF source off, worst of the 16 states, trim codes held | at most -30 dB | -32.14 dB | ss_hot sample 9 | extracted core | met |
+| `active_power_hot_high` | VDD power with EN high, worst state, typical devices at 1.89 V and 85 C | at most 44 mW | 43.74 mW | tt temp=85 vdd=1.89 | extracted core | met |
+| `qaf_quadrature_low` | signed Q-I phase at the best QTRIM code, 2.45 GHz, searched at the corner | at least 88 deg | 89.83 deg | ss_hot | extracted core | met |
 | `qaf_quadrature_high` | signed Q-I phase at the best QTRIM code, 2.45 GHz, searched at the corner | at most 92 deg | 90.87 deg | tt | extracted core | met |
 | `qtrim_margin` | QTRIM codes left beyond the one the production search picks at 1.8 V and 25 C, on its nearer side | at least 2 codes | 3 codes | ss_cold | extracted core | met |
-| `balun_qaf_input` | QAF input, half the differential impedance, 2.45 GHz | 10 to 20 ohm | 11.84 ohm | ff_hot | extracted core | met |
-| `balun_qaf_gain` | V(RF_IN) to the differential I output of the QAF, 2.45 GHz, loaded by the VGA | at least -7 dB | -5.207 dB | ff_hot | extracted core | met |
-| `buffer_gain` | differential input to differential output into 1 kohm || 200 fF, 2.45 GHz | at least -3 dB | -1.343 dB | ss_hot | extracted core | met |
-| `rf_in_passive` | least real part of the RF_IN impedance from 0.1 to 10 GHz, whole macro in state 0, 50 ohm source | at least 1 ohm | 4.082 ohm | ss_cold | extracted core | met |
-| `output_passive` | least real part of the differential output impedance from 0.1 to 10 GHz, whole macro in state 0, load taken out | at least 1 ohm | 51.72 ohm | ss_cold | extracted core | met |
+| `balun_qaf_input` | QAF input, half the differential impedance, 2.45 GHz | 10 to 20 ohm | 11.83 ohm | ff_hot | extracted core | met |
+| `balun_qaf_gain` | V(RF_IN) to the differential I output of the QAF, 2.45 GHz, loaded by the VGA | at least -7 dB | -5.201 dB | ff_hot | extracted core | met |
+| `buffer_gain` | differential input to differential output into 1 kohm || 200 fF, 2.45 GHz | at least -3 dB | -1.564 dB | ss_hot | extracted core | met |
+| `rf_in_passive` | least real part of the RF_IN impedance from 0.1 to 10 GHz, whole macro in state 0, 50 ohm source | at least 1 ohm | 2.538 ohm | ss_cold | extracted core | met |
+| `output_passive` | least real part of the differential output impedance from 0.1 to 10 GHz, whole macro in state 0, load taken out | at least 1 ohm | 40.44 ohm | ss_hot | extracted core | met |
 | `pattern` | writes through LOAD and TLOAD into frovec read back from the step or trim move and gain they set, 2.45 GHz, untrimmed | at least 6 writes | 6 writes | tt | extracted core | met |
-| `dac_units` | worst deviation of a steered group's fitted current from its units times the mean unit current, TRIM 0 | at most 3 % | 1.435 % | ss_cold | model | met |
+| `dac_units` | worst deviation of a steered group's fitted current from its units times the mean unit current, TRIM 0 | at most 3 % | 1.311 % | ss_cold | model | met |
+| `model_state_agreement` | model minus transistors, phase of states 1 to 15 relative to state 0 on the instance the model was fitted from, RMS over the states, worst of 2.40 to 2.50 GHz at TRIM 0, QTRIM 8 and the model's trim codes | at most 1.5 deg | 0.2677 deg | tt sample 1 | model | met |
 
 The drawn core on its own:
 
 | row | what | limit | worst | where | view | status |
 |---|---|---|---|---|---|---|
-| `path_phase_spread` | spread of path phase over 2 to 16 units of tail current, 2.45 GHz, on the extracted core | at most 3 deg | 2.779 deg | ss_cold | extracted core | met |
+| `path_phase_spread` | spread of path phase over 2 to 16 units of tail current, 2.45 GHz, on the extracted core | at most 3 deg | 2.686 deg | ss_hot | extracted core | met |
 
 Layout checks of gilbert_core in that run: drc pass, lvs pass, pex pass.
 
+Figures that the benches print beside their rows, from the nominal runs of the same sign-off run:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| output common mode over the 16 states (V) | 0.73 to 0.743 | 0.579 to 0.589 | 0.595 to 0.604 | 0.871 to 0.891 |
+| state-change settling, slowest of the 15 changes (ns) | 27.8 | 26.5 | 27.8 | 22.4 |
+| RF_IN DC conductance, pin held at 0.9 V (uS) | 0 | 0 | 0 | 0 |
+| IREF pin voltage with 50 uA, every state (V) | 0.826 to 0.826 | 0.919 to 0.919 | 0.845 to 0.845 | 0.788 to 0.788 |
+
 ## Corners and mismatch
 
-From the corner record (doc/corner_record.rst, written 2026-12-20 08:13 UTC). Each corner has its nominal run and 50 mismatch samples on the extracted core, and the wake-up bench runs once at each corner. A figure is given as its mean and its worst.
+From the corner record (doc/corner_record.rst, written 2026-12-20 08:13 UTC). Each corner has its nominal run and 50 mismatch samples on the extracted core, and the wake-up bench runs once at each corner. A figure is given as its mean and its worst. The corner record, and the plots drawn from its runs, were made on the circuit before the balun's tail was held at AC ground with the RF_IN shunt DC-blocked, the output buffer got its power-down header and the bias DAC was resized, and have not been run again since.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -130,25 +142,34 @@ From the corner record (doc/corner_record.rst, written 2026-12-20 08:13 UTC). Ea
 
 ### The model
 
-From the model record (doc/model_record.rst, written 2026-12-20 10:23 UTC). Every figure here is from the model, except the column headed transistors, which comes from the transistor macro in the same bench run.
+From the model record (doc/model_record.rst, written 2026-12-21 04:25 UTC). Every figure here is from the model, except the column headed transistors, which comes from the transistor macro in the same bench run.
 
 Fit and agreement:
 
 | corner | QTRIM | TRIM | transistors (deg) | model (deg) | agreement (deg) | DAC sum error (%) |
 |---|---|---|---|---|---|---|
-| tt | 7 | -2 | 0.92 | 0.90 | 0.03 | 0.54 |
-| ss_cold | 12 | -1 | 2.66 | 2.70 | 0.08 | 6.52 |
-| ss_hot | 12 | -1 | 3.90 | 3.46 | 0.43 | 2.59 |
-| ff_hot | 3 | -3 | 2.89 | 2.89 | 0.07 | 5.38 |
+| tt | 7 | -2 | 0.93 | 0.90 | 0.03 | 0.09 |
+| ss_cold | 12 | -1 | 2.66 | 2.73 | 0.11 | 4.16 |
+| ss_hot | 12 | -1 | 3.92 | 3.46 | 0.46 | 1.38 |
+| ff_hot | 3 | -3 | 2.89 | 2.89 | 0.06 | 4.27 |
+
+State by state:
+
+| corner | nominal RMS (deg) | nominal band (deg) | samples | worst sample RMS (deg) | sample band (deg) | over 1.5 deg |
+|---|---|---|---|---|---|---|
+| tt | 0.11 | -0.21 to +0.23 | 20 | 0.49 | -1.11 to +0.91 | 0 |
+| ss_cold | 0.16 | -0.28 to +0.23 | 20 | 0.49 | -0.96 to +1.01 | 0 |
+| ss_hot | 0.47 | -0.09 to +0.70 | 20 | 0.76 | -1.04 to +1.59 | 0 |
+| ff_hot | 0.11 | -0.20 to +0.19 | 20 | 0.49 | -1.13 to +0.76 | 0 |
 
 Mismatch draws:
 
 | corner | mean | sigma | 99% | worst | over 8 | untrimmed mean | untrimmed worst | QTRIM | TRIM |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.99 | 0.13 | 1.36 | 1.63 | 0 | 2.12 | 4.03 | 6 to 7 | -7 to +2 |
-| ss_cold | 2.66 | 0.26 | 3.01 | 3.14 | 0 | 4.26 | 5.42 | 11 to 12 | -5 to +4 |
-| ss_hot | 3.58 | 0.29 | 4.52 | 4.67 | 0 | 9.03 | 9.67 | 11 to 12 | -5 to +3 |
-| ff_hot | 2.91 | 0.25 | 3.50 | 3.65 | 0 | 6.66 | 7.28 | 3 to 3 | -7 to +1 |
+| tt | 1.00 | 0.15 | 1.43 | 1.92 | 0 | 2.39 | 5.22 | 6 to 7 | -8 to +5 |
+| ss_cold | 2.62 | 0.34 | 3.08 | 3.25 | 0 | 4.42 | 7.93 | 11 to 12 | -8 to +6 |
+| ss_hot | 3.65 | 0.35 | 4.59 | 4.71 | 0 | 9.07 | 10.07 | 11 to 12 | -8 to +6 |
+| ff_hot | 2.91 | 0.27 | 3.54 | 3.86 | 0 | 6.71 | 7.68 | 2 to 3 | -8 to +3 |
 
 ## Curves
 
