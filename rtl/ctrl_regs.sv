@@ -6,8 +6,6 @@
 // only on LOAD. TRIM and QTRIM are taken straight from their pins on a rising
 // TLOAD edge. RST_N low clears the state and TRIM, sets QTRIM to mid-scale and
 // holds EN low, and EN passes around the registers so no edge adds to wake-up.
-// The shadow's clock is gated off while the shadow already holds PHASE_IN, so
-// a clock left running with static pins costs one gate's clock current.
 module ctrl_regs (
     input  logic       CLK,
     input  logic       RST_N,
@@ -30,10 +28,11 @@ module ctrl_regs (
     logic       shadow_clock;
 
     // Shadow clock gate
-    // An edge is only let through when it would change the shadow, so the gate
-    // changes no state the register holds. The kit's latch-based gate is used
-    // because a bare AND would pass a pin change during the high phase of CLK as
-    // an extra edge.
+    // An edge is only let through when it would change the shadow, so the
+    // register behaves as if clocked on every edge, and with static pins, as in
+    // power-down, the shadow's flip-flops see no clock. The kit's latch-based
+    // gate is used because a bare AND would pass a pin change during the high
+    // phase of CLK as an extra edge.
     assign shadow_stale = PHASE_IN != phase_shadow;
 
     sky130_fd_sc_hd__dlclkp_1 shadow_gate (
