@@ -1,4 +1,4 @@
-frovec power-down current: reset held, then a mixed state with trim written and EN low, register and decoder as the kit cells' extracted layouts on VDD, with the differential load alone and with a next stage biased at 0.75 V
+frovec power-down current: reset held, then a mixed state with trim written and EN low, then reset held again with CLK running, register and decoder as the kit cells' extracted layouts on VDD, with the differential load alone and with a next stage biased at 0.75 V
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/balun.spice
 .include ../cells/qaf.spice
@@ -41,7 +41,10 @@ rnextn outn nextbias 10k
 * (20 to 60 ns and 160 to 260 ns) hold static current only. From 260 ns the clock runs at
 * 50 MHz again with LOAD and TLOAD low, as a host may leave it in power-down, and the third
 * window (280 to 380 ns, five whole periods) holds the register's clock current too.
-vh_rst_n h_rst_n 0 pwl(0 0 70n 0 70.2n {vdd})
+* RST_N falls again at 385 ns with the clock still running and state 3 still on the PHASE pins,
+* so the fourth window (400 to 480 ns, four whole periods) holds a reset that keeps the shadow
+* away from the pins while CLK runs.
+vh_rst_n h_rst_n 0 pwl(0 0 70n 0 70.2n {vdd} 385n {vdd} 385.2n 0)
 vh_en h_en 0 pwl(0 {vdd} 60n {vdd} 60.2n 0)
 vh_clk h_clk clk_free pwl(0 0 80n 0 80.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd} 110n {vdd} 110.2n 0)
 vh_clk_free clk_free 0 pulse(0 {vdd} 260n 0.2n 0.2n 9.8n 20n)
@@ -91,26 +94,31 @@ set complete_both = 1
 foreach rnext 1e12 10k
   alter rnextp resistance = $rnext
   alter rnextn resistance = $rnext
-  tran 50p 380n 0 50p
+  tran 50p 480n 0 50p
   let complete = 0
   meas tran idd_reset avg i(vvdd) from=20n to=60n
   meas tran idd_written avg i(vvdd) from=160n to=260n
   meas tran idd_clocked avg i(vvdd) from=280n to=380n
+  meas tran idd_reset_clocked avg i(vvdd) from=400n to=480n
   meas tran inext_reset avg i(vnext) from=20n to=60n
   meas tran inext_written avg i(vnext) from=160n to=260n
   meas tran inext_clocked avg i(vnext) from=280n to=380n
+  meas tran inext_reset_clocked avg i(vnext) from=400n to=480n
   meas tran outp_level avg v(outp) from=160n to=260n
   meas tran outn_level avg v(outn) from=160n to=260n
 
-  * the written state must have reached the decoder, and EN must be low in every window
+  * the written state must have reached the decoder, the second reset must have cleared it, and
+  * EN must be low in every window
   meas tran phase_q0 find v(xdut.phase_q0) at=160n
   meas tran phase_q1 find v(xdut.phase_q1) at=160n
   meas tran trim_q2 find v(xdut.trim_q2) at=160n
   meas tran qtrim_q3 find v(xdut.qtrim_q3) at=160n
   meas tran en_reset max v(xdut.en_q) from=20n to=60n
-  meas tran en_written max v(xdut.en_q) from=160n to=380n
+  meas tran en_written max v(xdut.en_q) from=160n to=480n
   meas tran phase_q0_clocked find v(xdut.phase_q0) at=380n
-  let written = phase_q0 gt 0.9 and phase_q1 gt 0.9 and trim_q2 gt 0.9 and qtrim_q3 gt 0.9 and en_reset lt 0.9 and en_written lt 0.9 and phase_q0_clocked gt 0.9
+  meas tran phase_q0_reset_clocked find v(xdut.phase_q0) at=400n
+  meas tran trim_q2_reset_clocked find v(xdut.trim_q2) at=400n
+  let written = phase_q0 gt 0.9 and phase_q1 gt 0.9 and trim_q2 gt 0.9 and qtrim_q3 gt 0.9 and en_reset lt 0.9 and en_written lt 0.9 and phase_q0_clocked gt 0.9 and phase_q0_reset_clocked lt 0.9 and trim_q2_reset_clocked lt 0.9
 
   * worst of the VDD current and the magnitude of the 0.75 V source's current
   let idd_reset_ua = -idd_reset * 1e6
@@ -119,10 +127,12 @@ foreach rnext 1e12 10k
   let inext_reset_ua = abs(inext_reset) * 1e6
   let inext_written_ua = abs(inext_written) * 1e6
   let inext_clocked_ua = abs(inext_clocked) * 1e6
-  compose idd_all values $worst_ua $&idd_reset_ua $&idd_written_ua $&idd_clocked_ua $&inext_reset_ua $&inext_written_ua $&inext_clocked_ua
+  let idd_reset_clocked_ua = -idd_reset_clocked * 1e6
+  let inext_reset_clocked_ua = abs(inext_reset_clocked) * 1e6
+  compose idd_all values $worst_ua $&idd_reset_ua $&idd_written_ua $&idd_clocked_ua $&idd_reset_clocked_ua $&inext_reset_ua $&inext_written_ua $&inext_clocked_ua $&inext_reset_clocked_ua
   let idd_worst_ua = vecmax(idd_all)
-  echo "outputs to 0.75 V through $rnext ohm, VDD and 0.75 V source: held in reset $&idd_reset_ua and $&inext_reset_ua uA; state 3, TRIM +7 written with EN low $&idd_written_ua and $&inext_written_ua uA; the same with CLK at 50 MHz $&idd_clocked_ua and $&inext_clocked_ua uA; outputs at $&outp_level and $&outn_level V"
-  let complete = $complete_both and written and length(idd_all) eq 7 and length(outp_level) eq 1 and length(outn_level) eq 1
+  echo "outputs to 0.75 V through $rnext ohm, VDD and 0.75 V source: held in reset $&idd_reset_ua and $&inext_reset_ua uA; state 3, TRIM +7 written with EN low $&idd_written_ua and $&inext_written_ua uA; the same with CLK at 50 MHz $&idd_clocked_ua and $&inext_clocked_ua uA; held in reset again with CLK at 50 MHz and state 3 on the pins $&idd_reset_clocked_ua and $&inext_reset_clocked_ua uA; outputs at $&outp_level and $&outn_level V"
+  let complete = $complete_both and written and length(idd_all) eq 9 and length(outp_level) eq 1 and length(outn_level) eq 1
   set complete_both = $&complete
   set worst_ua = $&idd_worst_ua
 end
@@ -130,7 +140,7 @@ end
 if $complete_both
   echo "idd_ua = $worst_ua"
 else
-  echo "pd: a measure failed, or the register did not take state 3 and TRIM +7, or EN was not low, in one of the two load cases"
+  echo "pd: a measure failed, or the register did not take state 3 and TRIM +7, or the second reset did not clear them, or EN was not low, in one of the two load cases"
 endif
 .endc
 .end
