@@ -49,9 +49,10 @@ phase_decoder     rtl/phase_decoder.sv        combinational decode, synthesised 
 frovec_core       cells/frovec_core.spice     the blocks above and the decoder, with wire loads
                                               between blocks
 ctrl_regs         rtl/ctrl_regs.sv            PHASE shadow on CLK behind a clock gate that opens only
-                                              for a new code, transfer on LOAD, TRIM and QTRIM on
-                                              TLOAD, asynchronous reset from RST_N, synthesised to
-                                              sky130_fd_sc_hd (16 flip-flops, the gate, 6 gates)
+                                              for a new code out of reset, transfer on LOAD, TRIM
+                                              and QTRIM on TLOAD, asynchronous reset from RST_N,
+                                              synthesised to sky130_fd_sc_hd (16 flip-flops, the
+                                              gate, 6 gates)
 frovec            cells/frovec.spice          ctrl_regs in front of frovec_core, with wire loads
                                               between them
 ================  ==========================  ===========================================================
@@ -179,7 +180,8 @@ the pins. The clock may run in power-down.
 pin              direction  description
 ===============  =========  ===============================================================
 CLK              input      50 MHz, PHASE is sampled into the shadow on every rising edge
-                            (edges that would not change the shadow are gated off)
+                            (edges that would not change the shadow, and every edge while
+                            RST_N is low, are gated off)
 LOAD             input      a rising edge moves the shadow to the decoder
 TLOAD            input      a rising edge takes TRIM and QTRIM into the decoder
 RST_N            input      0 resets asynchronously to state 0, TRIM 0 and QTRIM 8, and holds
@@ -237,7 +239,8 @@ ctrl_regs holds PHASE, TRIM and QTRIM. EN passes around it to frovec_core throug
 gate with RST_N, so the wake-up time is measured from the EN pin and no clock edge adds to
 it. LOAD and TLOAD clock their registers directly rather than through enable muxes, because
 every kit flip-flop and mux costs transient time. The power-down bench counts ctrl_regs as
-kit cells on VDD, held in reset and again after a write with EN low. The pattern bench writes
+kit cells on VDD, held in reset, after a write with EN low, and in reset again with CLK
+running and a code on the PHASE pins. The pattern bench writes
 seven codes into frovec through LOAD and TLOAD at every corner and reads them back from the
 phase steps, trim moves and gains they set. The function, trim and wake-up benches stay on
 frovec_core, where the register would only add run time. doc/notes/logic.rst has the
@@ -282,7 +285,8 @@ active power, typical   42 mW (spec 44 mW)     balun 10 mA, VGA 5.1 mA and the c
 power-down current      3.5 uA (spec 5 uA)     IREF path open, leakage of the whole macro
                                                (0.65 uA at ff_hot), and the shadow's clock
                                                gate at 50 MHz when the host leaves CLK
-                                               running (0.8 uA more, pd bench)
+                                               running, in reset or not (0.8 uA more, pd
+                                               bench)
 average gain            at least -1.0 dB on    balun and QAF about -4.5 dB, VGA about
                         the schematic and      +10 dB on an axis state, law loss, buffer
                         -1.5 dB on the         -1.2 dB. Extraction of the core takes about
@@ -318,12 +322,13 @@ trim            one ngspice session: untrimmed sweep, QTRIM and TRIM    phase_er
 wakeup          transient, EN rising in state 0 and in state 3 at       wakeup
                 TRIM -8
 pd              transient on frovec, register and decoder on the kit    pd_current
-                cells' extracted layouts, held in reset, then state 3 at
-                TRIM +7 written with EN low, clock stopped and then
-                running at 50 MHz, IREF from VDD, run once with the
-                specified load and once with 10 kohm from each output
-                to 0.75 V; the worst window of the VDD current and the
-                0.75 V source's current
+                cells' extracted layouts, held in reset, then state 3
+                at TRIM +7 written with EN low, clock stopped and then
+                running at 50 MHz, then held in reset again with the
+                clock running and state 3 on the pins, IREF from VDD,
+                run once with the specified load and once with 10 kohm
+                from each output to 0.75 V; the worst window of the
+                VDD current and the 0.75 V source's current
 pattern         transient on frovec, seven writes through LOAD and      own row pattern
                 TLOAD read back from 20 ns windows at 2.45 GHz
 logic           Icarus, every code through ctrl_regs and the decoder    logic_bench,

@@ -691,6 +691,12 @@ and after, the other blocks as they stood) unless the sign-off run of this landi
      - high
      - A clock gate passes the shadow's clock only for a new code, 1.43 uA.
      - row pd_current
+   * - M11
+     - Held in reset with CLK running and a nonzero PHASE code, the gate clocked the shadow:
+       9.85 uA at ff_hot.
+     - high
+     - RST_N low also shuts the gate, 1.13 uA.
+     - row pd_current, fourth window
 
 Review of the plan for the repairs
 ----------------------------------

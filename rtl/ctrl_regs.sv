@@ -24,20 +24,22 @@ module ctrl_regs (
     localparam logic [3:0] QTRIM_RESET = 4'd8;
 
     logic [3:0] phase_shadow;
-    logic       shadow_stale;
+    logic       shadow_open;
     logic       shadow_clock;
 
     // Shadow clock gate
     // An edge is only let through when it would change the shadow, so the
     // register behaves as if clocked on every edge, and with static pins, as in
-    // power-down, the shadow's flip-flops see no clock. The kit's latch-based
-    // gate is used because a bare AND would pass a pin change during the high
-    // phase of CLK as an extra edge.
-    assign shadow_stale = PHASE_IN != phase_shadow;
+    // power-down, the shadow's flip-flops see no clock. RST_N low closes the gate
+    // too, because reset holds the shadow at 0 and any other code on the pins
+    // would pass every edge to flip-flops that can't take it. The kit's
+    // latch-based gate is used because a bare AND would pass a pin change during
+    // the high phase of CLK as an extra edge.
+    assign shadow_open = RST_N && (PHASE_IN != phase_shadow);
 
     sky130_fd_sc_hd__dlclkp_1 shadow_gate (
         .CLK (CLK),
-        .GATE(shadow_stale),
+        .GATE(shadow_open),
         .GCLK(shadow_clock)
     );
 

@@ -31,8 +31,9 @@ RECORD_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 # conditions of a row that its description in the limits leaves out
 ROW_CONDITIONS = {
     "iip3": "In state 2, from two tones 10 MHz apart. State 0 misses the stretch",
-    "pd_current": "The worst of three windows (held in reset, a state and both trims written with CLK stopped, "
-                  "and CLK at 50 MHz with the code pins static) and of two loads (the specified one, and 10 kohm "
+    "pd_current": "The worst of four windows (held in reset, a state and both trims written with CLK stopped, "
+                  "CLK at 50 MHz with the code pins static, and held in reset again with CLK at 50 MHz and "
+                  "state 3 on the PHASE pins) and of two loads (the specified one, and 10 kohm "
                   "from each output to 0.75 V, whose source's current counts too), with the register and decoder "
                   "on the kit cells' extracted layouts",
 }

@@ -69,14 +69,14 @@ gave the same.
 =========  ===========  ==========
 corner     setup slack  hold slack
 =========  ===========  ==========
-slow       0.691 ns     0.195 ns
-fast       1.538 ns     0.133 ns
+slow       0.682 ns     0.210 ns
+fast       1.530 ns     0.137 ns
 =========  ===========  ==========
 
-The detailed router left no violation (it had 21 after its first pass). The layout holds
-16 flip-flops, the shadow's clock gate, 28 logic cells, 48 buffers that the flow put on the
-ports and in for hold repair, and 10 clock buffers, 1405 um2 of cells at 30% of a 69 um by
-68 um core. The flow took 2.3 minutes of wall time on two cores.
+The detailed router left no violation (it had 5 after its first pass). The layout holds
+16 flip-flops, the shadow's clock gate, 27 logic cells, 48 buffers that the flow put on the
+ports and in for hold repair, and 10 clock buffers, 1381 um2 of cells at 29% of a 69 um by
+68 um core. The flow took 1.4 minutes of wall time on two cores.
 
 The least setup slack is the recovery of RST_N at the PHASE register against LOAD at the slow
 corner, from a CLK edge with the 4 ns input budget and the flow's hold buffer on RST_N. The

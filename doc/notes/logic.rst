@@ -14,13 +14,14 @@ risen, because they have no shadow. LOAD and TLOAD clock their registers directl
 enable mux.
 
 The shadow's clock passes through the kit's clock gate (dlclkp_1), which lets an edge through
-only while PHASE_IN differs from the shadow. A held-back edge would have written the value the
-shadow already holds, so the register behaves exactly as if every edge reached it. With the pins
-static, as in power-down, the shadow's flip-flops see no clock, and only the gate's own clock
-inverters switch. A write in power-down still lands, because a new code on PHASE_IN opens the gate
-for the next edge. The register is 16 flip-flops, the gate, four xnor2 and a nand4 for the
-comparison and the EN gate (15 dfrtp_1, one dfstp_1 for QTRIM[3], dlclkp_1, and2_0, 467 um2 in
-Yosys' count with the typical Liberty).
+only while RST_N is high and PHASE_IN differs from the shadow. A held-back edge would have written
+the value the shadow already holds, or one that reset would have cleared, so the register behaves
+exactly as if every edge reached it. With the pins static, as in power-down, or with RST_N low,
+the shadow's flip-flops see no clock, and only the gate's own clock inverters switch. A write in
+power-down still lands, because a new code on PHASE_IN opens the gate for the next edge. The
+register is 16 flip-flops, the gate, four xor2 and an o41a for the comparison with RST_N, and the
+EN gate (15 dfrtp_1, one dfstp_1 for QTRIM[3], dlclkp_1, and2_0, 472 um2 in Yosys' count with the
+typical Liberty).
 
 We check it three ways:
 
@@ -138,6 +139,17 @@ in all at 1.89 V and 50 MHz. The fix is the clock gate described above, which ho
 clock while the shadow already holds PHASE_IN. The same run then read 1.43 uA. A gate on EN
 alone was not taken, because a LOAD in power-down would then copy a stale shadow.
 
+Reset with the clock running
+----------------------------
+
+That gate opened whenever PHASE_IN differed from the shadow. Reset holds the shadow at 0, so
+with RST_N low, CLK running and any other code on the PHASE pins, it passed every CLK edge to
+four flip-flops that reset held. The pd bench held reset only with the clock stopped, and its
+clocked window followed a write, so no window opened the gate. A fourth window, held in reset
+with CLK at 50 MHz and state 3 on the pins, read 9.85 uA at ff_hot against 5 uA. The fix keeps
+the gate shut while RST_N is low (synthesis maps the comparison and RST_N to four xor2 and an
+o41a), and the window then read 1.13 uA, at the first attempt.
+
 Results
 -------
 
@@ -157,9 +169,10 @@ ff_hot   -4.6        +1.8         -5.50     +6.30     +2.23      -4.54     300
 
 The power-down bench runs the register and the decoder on the kit cells' extracted layouts
 (layout/kit_cells_pex.tcl, junction areas and capacitance only). At ff_hot it gave 0.35 uA held
-in reset, 0.65 uA with state 3, TRIM +7 and QTRIM 8 written and EN low, and 1.43 uA with CLK
-at 50 MHz (``signoff sim signoff/frovec.toml pd --corner ff_hot``, schematic blocks with the core
-extracted, 659 s of wall time). The row takes the worst of the three windows. The benches
+in reset, 0.66 uA with state 3, TRIM +7 and QTRIM 8 written and EN low, 1.43 uA with CLK at
+50 MHz, and 1.13 uA held in reset again with CLK at 50 MHz and state 3 on the PHASE pins
+(``signoff sim signoff/frovec.toml pd --corner ff_hot``, schematic blocks with the core
+extracted, 542 s of wall time). The row takes the worst of the four windows. The benches
 simulate the synthesised cells, not the routed netlist. In the routed logic the CLK port drives
 only the gate's clock pin, and the flow's clock buffers sit behind the gate, where they hold
 still in power-down; their leakage is not simulated.

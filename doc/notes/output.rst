@@ -87,21 +87,23 @@ alone.
 The pd bench (benches/pd.sp) runs its transient twice. The first pass has only the specified
 load across the outputs. The second adds 10 kohm from each output to a 0.75 V source (vnext),
 which stands for the next stage's input bias. The row takes the worst of the VDD current and the
-magnitude of vnext's current over both passes and all three windows, so an output driven to any
+magnitude of vnext's current over both passes and all four windows, so an output driven to any
 level in power-down, VSS included, shows up in the figure. Each pass prints its own line with
 every window.
 
-=====================================  ===========  ===========  ===========  ===========
-pd bench, schematic blocks, core and   tt           tt           ff_hot       ff_hot
-kit cells extracted                    VDD (uA)     vnext (pA)   VDD (uA)     vnext (pA)
-=====================================  ===========  ===========  ===========  ===========
-held in reset, differential load       0.003        1.2          0.347        0.05
-written, EN low, differential load     0.014        1.2          0.654        0.05
-CLK at 50 MHz, differential load       0.720        1.2          1.432        0.05
-held in reset, 10 kohm to 0.75 V       0.003        13.1         0.347        51.9
-written, EN low, 10 kohm to 0.75 V     0.014        12.0         0.655        55.4
-CLK at 50 MHz, 10 kohm to 0.75 V       0.720        15.5         1.432        52.8
-=====================================  ===========  ===========  ===========  ===========
+=======================================  ===========  ===========  ===========  ===========
+pd bench, schematic blocks, core and     tt           tt           ff_hot       ff_hot
+kit cells extracted                      VDD (uA)     vnext (pA)   VDD (uA)     vnext (pA)
+=======================================  ===========  ===========  ===========  ===========
+held in reset, differential load         0.003        1.2          0.347        0.05
+written, EN low, differential load       0.016        1.2          0.656        0.05
+CLK at 50 MHz, differential load         0.720        1.2          1.432        0.05
+reset, CLK at 50 MHz, differential load  0.721        1.2          1.126        0.05
+held in reset, 10 kohm to 0.75 V         0.003        13.1         0.347        51.9
+written, EN low, 10 kohm to 0.75 V       0.016        12.0         0.656        55.4
+CLK at 50 MHz, 10 kohm to 0.75 V         0.720        15.5         1.432        52.8
+reset, CLK at 50 MHz, 10 kohm to 0.75 V  0.721        15.4         1.126        52.8
+=======================================  ===========  ===========  ===========  ===========
 
 The runs were ``signoff sim signoff/frovec.toml pd --corner ff_hot`` and ``--corner tt``. In the
 first pass vnext's current is only what flows through the two 1 Tohm resistors.

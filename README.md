@@ -45,7 +45,7 @@ clean clone of this landing's circuit, on 2026-12-21, over the corners tt (1.8 V
 | average gain at 2.45 GHz | at least -2 dB | -0.51 dB | ff_hot | extracted core | met |
 | average gain at ff, 1.71 V, 85 C | at least -2 dB | -1.13 dB | ff_hot at 1.71 V | extracted core | met |
 | wake-up | at most 150 ns | 86.5 ns | ss_hot | extracted core | met |
-| power-down current: held in reset, a state written with CLK stopped, and CLK at 50 MHz with the code pins static; the specified load and 10 kohm from each output to 0.75 V | at most 5 uA | 1.43 uA | ff_hot, CLK at 50 MHz | extracted core, logic on extracted kit cells | met |
+| power-down current: held in reset, a state written with CLK stopped, CLK at 50 MHz with the code pins static, and held in reset again with CLK at 50 MHz and a code on the PHASE pins; the specified load and 10 kohm from each output to 0.75 V | at most 5 uA | 1.43 uA | ff_hot, CLK at 50 MHz | extracted core, logic on extracted kit cells | met |
 | active power | at most 44 mW | 40.1 mW | tt | extracted core | met |
 | IIP3 (stretch), state 2, two tones 10 MHz apart; state 0 misses it | at least 0 dBm | +0.01 dBm | tt | extracted core | met, gates nothing |
 | model agreement (model RMS phase error against the transistors') | at most 1.5 deg | 0.46 deg | ss_hot | model and extracted core | met |
