@@ -52,7 +52,7 @@ clean clone of this landing's circuit, on 2026-12-21, over the corners tt (1.8 V
 | logic bench (every code through the register and decoder, and the model) | 0 failed checks | 0 | | RTL and kit cells in Icarus, model in ngspice | met |
 | reset test | 0 unknown outputs | 0 | | RTL and kit cells in Icarus | met |
 | routing violations of the logic, stock OpenROAD flow | 0 | 0 | | routed logic | met |
-| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.69 ns and 0.13 ns | | routed logic | met |
+| setup and hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.68 ns and 0.14 ns | | routed logic | met |
 
 The IIP3 stretch holds in state 2 alone. A copy of the iip3 bench set to state 0, with the same
 tones, read -1.74 dBm at tt (extracted core, `signoff sim` of that copy on this circuit).
@@ -153,27 +153,28 @@ The Python packages are in `requirements.txt`, and both `make` and `.ci/run` ins
 
 Measured in the CI run named under Results, on a clean clone on 8 otherwise idle cores, from the
 files each run folder left (`python3 tools/bench_times.py`, which CI prints too). `make test` took
-40.1 minutes of wall time, of which the macro's rows took 29.9 minutes and its three planted
-faults 9.0 minutes. The pd bench, and with it the fault iref_switch_tied_on, took about
-10 minutes with its logic on the kit cells' extracted layouts. In the CI run that this table
-held before, of 2026-12-20 on the circuit before the repairs, it took 226 s on the plain cell
-netlists, and the other benches ran 1.2 to 1.9 times faster than here. CI aims at 30 minutes
-and misses that by 10.
+25.7 minutes of wall time, of which the macro's rows took 16.9 minutes and its three planted
+faults 8.1 minutes. The pd bench, and with it the fault iref_switch_tied_on, took about
+8.5 minutes with its logic on the kit cells' extracted layouts. CI aims at 30 minutes and met it
+in this run. The two CI runs of the landing before took 40.1 and 45.8 minutes on the same tree
+less the reset gate and the pd bench's fourth window, and the trim, function, wake-up, pattern,
+iip3 and model benches each ran 1.5 to 2.1 times slower there than here, so the margin depends
+on how fast the machine runs that day.
 
 | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|
-| trim | 45 | 193 | 6441 |
-| function | 5 | 478 | 2241 |
-| wakeup | 4 | 496 | 1951 |
-| pattern | 4 | 284 | 1109 |
-| pd | 1 | 606 | 606 |
-| iip3 | 1 | 460 | 460 |
-| model | 7 | 74 | 356 |
-| headroom | 5 | 67 | 203 |
-| qaf_qtrim | 4 | 47 | 147 |
-| flow | 1 | 145 | 145 |
-| balun_qaf, out_buffer, ports, logic | 13 | 5 | 27 |
-| gilbert_phase (gilbert_core's configuration) | 4 | 13 | 47 |
+| trim | 45 | 95 | 3012 |
+| wakeup | 4 | 329 | 1281 |
+| function | 5 | 277 | 1263 |
+| pattern | 4 | 175 | 634 |
+| pd | 1 | 511 | 511 |
+| iip3 | 1 | 304 | 304 |
+| model | 7 | 48 | 216 |
+| headroom | 5 | 38 | 121 |
+| flow | 1 | 98 | 98 |
+| qaf_qtrim | 4 | 26 | 93 |
+| balun_qaf, out_buffer, ports, logic | 13 | 4 | 24 |
+| gilbert_phase (gilbert_core's configuration) | 4 | 9 | 33 |
 
 The trim bench finds QTRIM and TRIM by ternary search, which measures 6 or 7 of the 16 TRIM
 codes. `make trim` measures all 16 codes, as the production procedure does. Where the error

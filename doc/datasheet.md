@@ -72,7 +72,7 @@ with the code.
 
 ## Results
 
-From `signoff run signoff/frovec.toml` (signoff 1.6c, verdict PASS, report written 2026-12-21 03:54 UTC) and `signoff run signoff/gilbert_core.toml` (verdict PASS, report written 2026-12-21 03:55 UTC). Where gives the corner, and the mismatch sample where the row has samples. Rows marked pending stood in signoff/pending with their reason at the time of the run.
+From `signoff run signoff/frovec.toml` (signoff 1.6c, verdict PASS, report written 2026-12-21 08:21 UTC) and `signoff run signoff/gilbert_core.toml` (verdict PASS, report written 2026-12-21 08:21 UTC). Where gives the corner, and the mismatch sample where the row has samples. Rows marked pending stood in signoff/pending with their reason at the time of the run.
 
 The view column says what was simulated. The extracted core is gilbert_core from its extracted layout (capacitance only, parallel fingers merged) with every other block from its schematic and estimated wire loads. A schematic row has no drawn block in its bench. The logic runs as the kit's cells, which the pd bench takes from their extracted layouts.
 
@@ -85,15 +85,15 @@ The view column says what was simulated. The extracted core is gilbert_core from
 | `gain_spread` | RMS deviation of the 16 state gains from their mean at 2.45 GHz | at most 2 dB | 0.5433 dB | ff_hot | extracted core | met |
 | `gain_avg` | mean of the 16 state gains at 2.45 GHz, differential output over the RF_IN pin voltage | at least -2 dB | -0.5098 dB | ff_hot | extracted core | met |
 | `wakeup` | EN rise to phase within 5 deg and gain within 0.5 dB of settled | at most 150 ns | 86.53 ns | ss_hot | extracted core | met |
-| `pd_current` | VDD current with EN low and IREF sourced from VDD, taken from a transient. The worst of three windows (held in reset, a state and both trims written with CLK stopped, and CLK at 50 MHz with the code pins static) and of two loads (the specified one, and 10 kohm from each output to 0.75 V, whose source's current counts too), with the register and decoder on the kit cells' extracted layouts | at most 5 uA | 1.432 uA | ff_hot | extracted core | met |
+| `pd_current` | VDD current with EN low and IREF sourced from VDD, taken from a transient. The worst of four windows (held in reset, a state and both trims written with CLK stopped, CLK at 50 MHz with the code pins static, and held in reset again with CLK at 50 MHz and state 3 on the PHASE pins) and of two loads (the specified one, and 10 kohm from each output to 0.75 V, whose source's current counts too), with the register and decoder on the kit cells' extracted layouts | at most 5 uA | 1.432 uA | ff_hot | extracted core | met |
 | `active_power` | VDD power with EN high, worst state | at most 44 mW | 40.06 mW | tt | extracted core | met |
 | `iip3` | two tones at 2.45 GHz, input referred to the available power of the 50-ohm source. In state 2, from two tones 10 MHz apart. State 0 misses the stretch | at least 0 dBm | 0.01 dBm | tt | extracted core | met, stretch |
 | `model_agreement` | model RMS phase error minus transistor RMS phase error, magnitude, same corner | at most 1.5 deg | 0.4635 deg | ss_hot | model | met |
 | `logic_bench` | failed checks of the self-checking logic bench | at most 0 checks | 0 checks | tt | RTL and kit cells (Icarus) | met |
 | `logic_reset` | outputs not 0 or 1 after reset, Icarus | at most 0 outputs | 0 outputs | tt | RTL and kit cells (Icarus) | met |
 | `flow_violations` | routing DRC violations of the logic after the stock OpenROAD flow | at most 0 violations | 0 violations | tt | routed logic (OpenRCX) | met |
-| `flow_setup_slack` | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.6911 ns | tt | routed logic (OpenRCX) | met |
-| `flow_hold_slack` | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.1333 ns | tt | routed logic (OpenRCX) | met |
+| `flow_setup_slack` | worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.6816 ns | tt | routed logic (OpenRCX) | met |
+| `flow_hold_slack` | worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.1368 ns | tt | routed logic (OpenRCX) | met |
 | `headroom` | least VDS - VDSAT of the quads, input pairs, tail devices, buffer sinks and balun, every state | at least 0.05 V | 0.0633 V | ss_hot | extracted core | met |
 | `gain_avg_ff_1v71` | mean of the 16 state gains at 2.45 GHz, ff, 1.71 V, 85 C | at least -2 dB | -1.134 dB | ff_hot vdd=1.71 | extracted core | met |
 | `headroom_ff_1v71` | least VDS - VDSAT as in the headroom row, ff, 1.71 V, 85 C | at least 0.05 V | 0.075 V | ff_hot vdd=1.71 | extracted core | met |
