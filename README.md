@@ -156,7 +156,7 @@ files each run folder left (`python3 tools/bench_times.py`, which CI prints too)
 25.7 minutes of wall time, of which the macro's rows took 16.9 minutes and its three planted
 faults 8.1 minutes. The pd bench, and with it the fault iref_switch_tied_on, took about
 8.5 minutes with its logic on the kit cells' extracted layouts. CI aims at 30 minutes and met it
-in this run. The two CI runs of the landing before took 40.1 and 45.8 minutes on the same tree
+in this run. The two CI runs of the landing before took 40.1 and 45.8 minutes on the same circuit
 less the reset gate and the pd bench's fourth window, and the trim, function, wake-up, pattern,
 iip3 and model benches each ran 1.5 to 2.1 times slower there than here, so the margin depends
 on how fast the machine runs that day.
