@@ -299,9 +299,10 @@ wake-up                 100 ns (spec 150 ns)   slewing gate lines in series
 CI time, 8 cores        30 minutes             the 45 trim runs (up to about 3 minutes
                                                each), function, wake-up, pattern, iip3 and pd
                                                (up to about 10 minutes each) set it; 25.7
-                                               minutes in the last CI run, 40.1 and 45.8 in
-                                               the two before (README); longer sweeps are
-                                               make targets with committed records
+                                               minutes in the CI run the README names, 40.1
+                                               and 45.8 in the two of the landing before;
+                                               longer sweeps are make targets with committed
+                                               records
 ======================  =====================  =============================================
 
 Benches
